@@ -37,22 +37,4 @@ xcy1    Y     VSS               sky130_fd_pr__cap_mim_m3_1   w=70  l=70      $ 9
 xcd1    D     DZ                sky130_fd_pr__cap_mim_m3_1   w=60  l=60      $ 7.2 pF, dominant pole of the D loop
 xrz     DZ    VDD   VSS         sky130_fd_pr__res_high_po    w=1.41  l=30    $ 7.4 kohm zero, D loop margin 80 deg
 
-* wire capacitance estimates
-cw_x    X     VSS   20f   $ 100 um, M1, MS and the start-up release
-cw_y    Y     VSS   16f   $ 80 um
-cw_d    D     VSS   10f
-cw_vpb  VPB   VSS   40f   $ 200 um, runs on to the trim legs
-cw_pwl  VPB   VDD   110f  $ follower p-well to deep n-well, 120 um2
-cw_vpc  VPC   VSS   40f   $ 200 um, runs on to the trim legs
-cw_ay   AY    VSS   2f
-cw_ad   AD    VSS   2f
-cw_dz   DZ    VSS   4f
-cw_r1   R1    VSS   2f
-cw_r2   R2    VSS   2f
-cw_r3   R3    VSS   2f
-cw_r4   R4    VSS   2f
-cw_r5   R5    VSS   2f
-cw_r6   R6    VSS   2f
-cw_r7   R7    VSS   2f
-
 .ends bias_core

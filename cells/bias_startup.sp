@@ -17,8 +17,4 @@ xnk     KICK  N      VSS   VSS   sky130_fd_pr__nfet_01v8  w=1     l=1    nf=1  a
 xns     VDD   N      SEED  VSS   sky130_fd_pr__nfet_01v8  w=1     l=1    nf=1  ad=0.29  as=0.29  pd=2.6   ps=2.6   $ lifts Y so that M2 conducts
 xnd     DRAIN N      VSS   VSS   sky130_fd_pr__nfet_01v8  w=1     l=1    nf=1  ad=0.29  as=0.29  pd=2.6   ps=2.6   $ empties the 7.2 pF on D, so the follower lets VPB fall
 
-* wire capacitance estimates
-cw_n    N     VSS   4f
-cw_pl   PL    VSS   2f
-
 .ends bias_startup

@@ -1,0 +1,515 @@
+# ---------------------------------------------------------------
+# bias_layout.py   drawn bias core and start-up
+# ---------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "dnwell": (64, 18),
+    "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "lvtn": (125, 44), "rpm": (86, 20), "capm": (89, 44),
+}
+PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# contact and via squares: size, spacing, enclosure by the layer below and above
+CUTS = {
+    "licon": (0.17, 0.17),
+    "mcon":  (0.17, 0.19),
+    "via1":  (0.15, 0.17),
+    "via2":  (0.20, 0.20),
+    "via3":  (0.20, 0.20),
+}
+STACK = [("li", "mcon", "met1"), ("met1", "via1", "met2"), ("met2", "via2", "met3"), ("met3", "via3", "met4")]
+ENCLOSE = {"mcon": (0.06, 0.06), "via1": (0.085, 0.085), "via2": (0.085, 0.065), "via3": (0.09, 0.065)}
+
+SD = 0.29          # source and drain strip between fingers
+GATE_GAP = 0.30    # diffusion to gate bar
+GATE_BAR = 0.45
+STRIP = 0.32       # metal over a source or drain strip
+ISLAND_GAP = 0.7   # keeps implants of neighbouring islands 0.45 um apart
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Sheet:
+    """One cell, drawn in um."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        left, right = sorted((snap(x1), snap(x2)))
+        bottom, top = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(index).insert(db.DBox(left, bottom, right, top))
+
+    def label(self, layer, x1, y1, x2, y2, net):
+        self.cell.shapes(self.layout.layer(*PIN[layer])).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+        self.cell.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(net, snap((x1 + x2) / 2), snap((y1 + y2) / 2)))
+
+    def cuts(self, cut, x1, y1, x2, y2):
+        """Fills a rectangle with a centred array of cut squares."""
+        size, space = CUTS[cut]
+        count_x = max(1, int((x2 - x1 - size) / (size + space) + 1e-6) + 1)
+        count_y = max(1, int((y2 - y1 - size) / (size + space) + 1e-6) + 1)
+        start_x = snap((x1 + x2 - count_x * size - (count_x - 1) * space) / 2)
+        start_y = snap((y1 + y2 - count_y * size - (count_y - 1) * space) / 2)
+        for i in range(count_x):
+            for j in range(count_y):
+                x = start_x + i * (size + space)
+                y = start_y + j * (size + space)
+                self.box(cut, x, y, x + size, y + size)
+
+    def via(self, x1, y1, x2, y2, bottom, top):
+        """Vias over a rectangle from one metal up to another, each layer covering it."""
+        names = [layer for layer, _, _ in STACK] + ["met4"]
+        for lower, cut, upper in STACK[names.index(bottom):names.index(top)]:
+            size, _ = CUTS[cut]
+            low, high = ENCLOSE[cut]
+            inner = max(low, high)
+            width = max(x2 - x1, size + 2 * inner)
+            height = max(y2 - y1, size + 2 * inner)
+            if lower == "met3" or upper == "met3":
+                width, height = max(width, 0.5), max(height, 0.5)
+            cx, cy = (x1 + x2) / 2, (y1 + y2) / 2
+            self.box(lower, cx - width / 2, cy - height / 2, cx + width / 2, cy + height / 2)
+            self.box(upper, cx - width / 2, cy - height / 2, cx + width / 2, cy + height / 2)
+            self.cuts(cut, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+    def wire(self, layer, points, width):
+        """Manhattan path of boxes with square ends."""
+        half = width / 2
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            self.box(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+
+# ---------------------------------------------------------------
+# devices
+# ---------------------------------------------------------------
+
+class Mos:
+    """Fingers on one diffusion, source and drain strips on met1 and the
+    gates joined by a poly bar above the diffusion."""
+
+    def __init__(self, sheet, x, y, kind, width, length, nets):
+        self.sheet, self.x, self.y = sheet, x, y
+        self.width, self.length, self.nets = width, length, nets
+        fingers = len(nets) - 1
+        self.right = x + fingers * (SD + length) + SD
+        self.strips = [x + k * (SD + length) + SD / 2 for k in range(fingers + 1)]
+
+        # diffusion and implants
+        sheet.box("diff", x, y, self.right, y + width)
+        implant = "psdm" if kind == "p" else "nsdm"
+        sheet.box(implant, x - 0.125, y - 0.125, self.right + 0.125, y + width + 0.125)
+        if kind == "nlvt":
+            sheet.box("lvtn", x - 0.18, y - 0.18, self.right + 0.18, y + width + GATE_GAP)
+
+        # fingers and gate bar
+        bar_bottom = y + width + GATE_GAP
+        self.bar_top = bar_bottom + GATE_BAR
+        for k in range(fingers):
+            left = x + SD + k * (SD + length)
+            sheet.box("poly", left, y - 0.15, left + length, self.bar_top)
+        first, last = x + SD, self.right - SD
+        sheet.box("poly", first, bar_bottom, last, self.bar_top)
+        middle = (bar_bottom + self.bar_top) / 2
+        sheet.cuts("licon", first + 0.1, middle - 0.085, last - 0.1, middle + 0.085)
+        sheet.box("npc", first - 0.1, middle - 0.185, last + 0.1, middle + 0.185)
+        sheet.box("li", first, middle - 0.085, last, middle + 0.085)
+        sheet.cuts("mcon", first + 0.12, middle - 0.085, last - 0.12, middle + 0.085)
+        sheet.box("met1", first, middle - 0.145, last, middle + 0.145)
+        self.gate_y = middle
+
+        # source and drain strips
+        for strip in self.strips:
+            sheet.cuts("licon", strip - 0.085, y + 0.12, strip + 0.085, y + width - 0.12)
+            sheet.box("li", strip - 0.085, y + 0.02, strip + 0.085, y + width - 0.02)
+            sheet.cuts("mcon", strip - 0.085, y + 0.1, strip + 0.085, y + width - 0.1)
+            sheet.box("met1", strip - STRIP / 2, y, strip + STRIP / 2, y + width)
+
+
+def dummy(sheet, x, y, kind, width, length, rail):
+    """One finger at a row end, gate strapped to its source and drain."""
+    device = Mos(sheet, x, y, kind, width, length, [rail, rail])
+    for strip in device.strips:
+        sheet.box("met1", strip - STRIP / 2, y + width - 0.3, strip + STRIP / 2, device.gate_y + 0.145)
+    return device
+
+
+def poly_resistor(sheet, x, y, width, length):
+    """res_high_po along y from (x, y), its body between two 2.08 um heads.
+    Implants are drawn over the whole group. Returns the head centres."""
+    head = 2.08
+    body_bottom, body_top = y + head, y + head + length
+    sheet.box("poly", x, y, x + width, body_top + head)
+    sheet.box("polyres", x, body_bottom, x + width, body_top)
+    centres = []
+    columns = max(1, int((width - 0.38) / 0.5 + 1e-6) + 1)
+    for end_bottom in (y + 0.04, body_top + 0.04):
+        end_top = end_bottom + 2.0
+        for c in range(columns):
+            if columns > 1:
+                left = x + 0.095 + c * (width - 0.38) / (columns - 1)
+            else:
+                left = x + width / 2 - 0.095
+            sheet.box("licon", left, end_bottom, left + 0.19, end_top)
+        sheet.box("li", x, end_bottom - 0.08, x + width, end_top + 0.08)
+        sheet.cuts("mcon", x + 0.1, end_bottom, x + width - 0.1, end_top)
+        sheet.box("met1", x + 0.05, end_bottom - 0.05, x + width - 0.05, end_top + 0.05)
+        centres.append((x + width / 2, (end_bottom + end_top) / 2))
+    return centres
+
+
+def resistor_group(sheet, x, y, width, length, count, gap=0.6):
+    """Segments side by side under one rpm, psdm and npc."""
+    heads = [poly_resistor(sheet, x + k * (width + gap), y, width, length) for k in range(count)]
+    right = x + count * width + (count - 1) * gap
+    top = y + 4.16 + length
+    sheet.box("rpm", x - 0.2, y - 0.2, right + 0.2, top + 0.2)
+    sheet.box("psdm", x - 0.11, y - 0.11, right + 0.11, top + 0.11)
+    sheet.box("npc", x - 0.095, y - 0.095, right + 0.095, top + 0.095)
+    return heads, right
+
+
+def bridge(sheet, head_a, head_b):
+    """met1 between two heads at one height."""
+    (xa, y), (xb, _) = head_a, head_b
+    sheet.box("met1", xa, y - 0.9, xb, y + 0.9)
+
+
+def tap_ring(sheet, x1, y1, x2, y2, kind):
+    """Substrate (p) or well (n) tap ring on li, 0.29 um wide, centred on the
+    edges of the given rectangle."""
+    implant = "nsdm" if kind == "n" else "psdm"
+    half = 0.145
+    sides = [(x1 - half, y1 - half, x2 + half, y1 + half), (x1 - half, y2 - half, x2 + half, y2 + half),
+             (x1 - half, y1 - half, x1 + half, y2 + half), (x2 - half, y1 - half, x2 + half, y2 + half)]
+    for left, bottom, right, top in sides:
+        sheet.box("tap", left, bottom, right, top)
+        sheet.box(implant, left - 0.125, bottom - 0.125, right + 0.125, top + 0.125)
+        sheet.box("li", left + 0.06, bottom + 0.06, right - 0.06, top - 0.06)
+    sheet.cuts("licon", x1 + 0.4, y1 - 0.085, x2 - 0.4, y1 + 0.085)
+    sheet.cuts("licon", x1 + 0.4, y2 - 0.085, x2 - 0.4, y2 + 0.085)
+    sheet.cuts("licon", x1 - 0.085, y1 + 0.4, x1 + 0.085, y2 - 0.4)
+    sheet.cuts("licon", x2 - 0.085, y1 + 0.4, x2 + 0.085, y2 - 0.4)
+
+
+def mim(sheet, x, y, width, length):
+    """cap_mim_m3_1 with its capm at (x, y). The bottom plate (met3) reaches
+    0.14 um around it and the top plate (met4) covers the via3 array."""
+    sheet.box("capm", x, y, x + width, y + length)
+    sheet.box("met3", x - 0.14, y - 0.14, x + width + 0.14, y + length + 0.14)
+    sheet.box("met4", x + 0.2, y + 0.2, x + width - 0.2, y + length - 0.2)
+    sheet.cuts("via3", x + 0.34, y + 0.34, x + width - 0.34, y + length - 0.34)
+
+
+# ---------------------------------------------------------------
+# wiring
+# ---------------------------------------------------------------
+
+def drop(sheet, x, y, bottom="met1", top="met2"):
+    sheet.via(x - 0.16, y - 0.16, x + 0.16, y + 0.16, bottom, top)
+
+
+class Spines:
+    """Vertical met1, one a net, in a channel right of the devices. Every
+    horizontal run is met2, so the two never cross on one layer."""
+
+    def __init__(self, sheet, nets, x, pitch=0.8):
+        self.sheet = sheet
+        self.x = {net: x + k * pitch for k, net in enumerate(nets)}
+        self.right = x + (len(nets) - 1) * pitch + 0.16
+        self.bottom, self.top = {}, {}
+        self.runs = []
+
+    def run(self, net, x, y):
+        """met2 from x to the net's spine, with a via onto it."""
+        spine = self.x[net]
+        left, right = min(x, spine) - 0.16, max(x, spine) + 0.16
+        self.sheet.box("met2", left, y - 0.16, right, y + 0.16)
+        drop(self.sheet, spine, y)
+        self.runs.append((left, right, y))
+        self.bottom[net] = min(self.bottom.get(net, y), y - 0.16)
+        self.top[net] = max(self.top.get(net, y), y + 0.16)
+
+    def free(self, left, right, low, high):
+        """Lowest height in [low, high] where a met2 run over [left, right]
+        keeps 0.3 um from every other run."""
+        y = low
+        while y <= high:
+            if all(abs(y - other) > 0.62 or r < left - 0.3 or l > right + 0.3 for l, r, other in self.runs):
+                return y
+            y += 0.1
+        raise ValueError("no free track between %.2f and %.2f" % (low, high))
+
+    def hang(self, points, tracks):
+        """Each (x, y, net) down on met1 to its net's track, the tracks to the
+        spines."""
+        leftmost = {}
+        for x, y, net in points:
+            if net not in tracks:
+                continue
+            self.sheet.box("met1", x - STRIP / 2, tracks[net] - 0.16, x + STRIP / 2, y)
+            drop(self.sheet, x, tracks[net])
+            leftmost[net] = min(leftmost.get(net, x), x)
+        for net, x in leftmost.items():
+            self.run(net, x, tracks[net])
+
+    def strap(self, devices, tracks):
+        self.hang([(x, d.y + 0.1, net) for d in devices for x, net in zip(d.strips, d.nets)], tracks)
+
+    def gate(self, devices, net):
+        """Joins the gate bars of islands on one gate and runs them to the spine."""
+        first, last = devices[0], devices[-1]
+        y = first.gate_y
+        self.sheet.box("met1", first.x + SD, y - 0.145, last.right - SD, y + 0.145)
+        x = first.x + SD + 0.16
+        drop(self.sheet, x, y)
+        self.run(net, x, y)
+
+    def tie(self, net, x, y):
+        """A tap ring's li up to met2 and on to the spine."""
+        self.sheet.via(x - 0.16, y - 0.16, x + 0.16, y + 0.16, "li", "met2")
+        self.run(net, x, y)
+
+    def plates(self, cap, bottom_net, top_net):
+        """Bottom plate out through a met3 tab, top plate through a met4 tongue
+        to a met3 island at least 1.34 um from any capm."""
+        x, y, width, length = cap
+        edge = x + width + 0.14
+        low, high = y + 2.0, y + length - 2.0
+        tab_y = self.free(self.x[bottom_net], edge + 1.0, low, high)
+        self.sheet.box("met3", edge - 0.1, tab_y - 0.5, edge + 1.3, tab_y + 0.5)
+        self.sheet.via(edge + 0.8, tab_y - 0.16, edge + 1.12, tab_y + 0.16, "met2", "met3")
+        self.run(bottom_net, edge + 0.96, tab_y)
+        top_y = self.free(self.x[top_net], edge + 3.2, tab_y + 1.7, high)
+        island = edge + 3.0
+        self.sheet.box("met4", x + width - 1.0, top_y - 0.5, island + 0.4, top_y + 0.5)
+        self.sheet.via(island - 0.2, top_y - 0.2, island + 0.2, top_y + 0.2, "met2", "met4")
+        self.run(top_net, island, top_y)
+
+    def finish(self, ports, margin=1.0):
+        bottom = min(self.bottom.values()) - margin
+        top = max(self.top.values()) + margin
+        for net, x in self.x.items():
+            self.sheet.box("met1", x - 0.16, bottom, x + 0.16, top)
+            if net in ports:
+                self.sheet.label("met1", x - 0.16, bottom, x + 0.16, bottom + 0.6, net)
+
+
+def tracks_below(y, nets, pitch=0.8, gap=0.7):
+    """Heights of one met2 track a net under a row at y."""
+    return {net: y - gap - k * pitch for k, net in enumerate(nets)}
+
+
+# ---------------------------------------------------------------
+# bias_startup
+# ---------------------------------------------------------------
+
+def draw_startup(layout):
+    sheet = Sheet(layout, "bias_startup")
+    x0 = 2.0
+
+    # nfets: release, kick, seed and drain
+    base = 6.0
+    low = tracks_below(base, ["VSS", "N", "KICK", "DRAIN", "SEED", "VDD"])
+    release = Mos(sheet, x0, base, "n", 5.0, 0.5, ["N", "VSS", "N"])
+    kick = Mos(sheet, release.right + ISLAND_GAP, base, "n", 1.0, 1.0, ["KICK", "VSS", "DRAIN"])
+    seed = Mos(sheet, kick.right + ISLAND_GAP, base, "n", 1.0, 1.0, ["VDD", "SEED"])
+    ring_n = (x0 - 1.0, min(low.values()) - 0.8, seed.right + 1.0, release.bar_top + 1.0)
+    tap_ring(sheet, *ring_n, "p")
+
+    # pull-up pfets in their own n-well
+    base_p = ring_n[3] + 4.5
+    high = tracks_below(base_p, ["N", "VDD"])
+    pull = Mos(sheet, x0, base_p, "p", 0.55, 20.0, ["N", "PL", "VDD"])
+    ring_p = (x0 - 1.0, min(high.values()) - 0.8, pull.right + 1.0, pull.bar_top + 1.0)
+    tap_ring(sheet, *ring_p, "n")
+    sheet.box("nwell", ring_p[0] - 0.45, ring_p[1] - 0.45, ring_p[2] + 0.45, ring_p[3] + 0.45)
+
+    # wiring
+    spines = Spines(sheet, ["SENSE", "KICK", "DRAIN", "SEED", "VSS", "N", "VDD"], max(seed.right, pull.right) + 3.0)
+    spines.strap([release, kick, seed], low)
+    spines.gate([release], "SENSE")
+    spines.gate([kick, seed], "N")
+    spines.tie("VSS", ring_n[0], low["VSS"])
+    spines.strap([pull], high)
+    spines.gate([pull], "VSS")
+    spines.tie("VDD", ring_p[0], high["VDD"])
+
+    # fast-ramp lift on N
+    cap = (spines.right + 4.0, ring_n[1], 10.0, 10.0)
+    mim(sheet, *cap)
+    spines.plates(cap, "N", "VDD")
+    spines.finish(["VDD", "VSS", "KICK", "SENSE", "SEED", "DRAIN"])
+    return sheet
+
+
+# ---------------------------------------------------------------
+# bias_core
+# ---------------------------------------------------------------
+
+FINGER    = 10.0     # every core MOS finger
+L_MIRROR  = 2.0      # pfet mirror, M1 and its half copy
+L_CASCODE = 1.0      # pfet cascodes, M2 and the follower
+R_WIDTH   = 1.41     # R segments and Rz
+R_LENGTH  = 28.9
+RB_WIDTH  = 0.69
+RB_LENGTH = 20.0     # four in series
+RZ_LENGTH = 15.0     # two in series
+CY_SIDE   = 70.0
+CD_SIDE   = 60.0
+
+# common-centroid finger orders, one net a source or drain strip
+REFERENCE = ["VSS", "Y", "VSS", "VPC", "VSS", "Y", "VSS", "Y", "VSS", "VPC", "VSS", "Y", "VSS"]
+MIRROR    = ["VDD", "AY", "VDD", "AD", "VDD", "AD", "VDD", "AY", "VDD"]
+CASCODE   = [["AY", "Y", "AY"], ["AD", "D", "AD", "D", "AD"], ["AY", "Y", "AY"]]
+
+
+def row(sheet, x, y, kind, length, islands, rail):
+    """Dummy, islands, dummy, left to right."""
+    devices = [dummy(sheet, x, y, kind, FINGER, length, rail)]
+    for nets in islands:
+        devices.append(Mos(sheet, devices[-1].right + ISLAND_GAP, y, kind, FINGER, length, nets))
+    devices.append(dummy(sheet, devices[-1].right + ISLAND_GAP, y, kind, FINGER, length, rail))
+    return devices
+
+
+def band_base(previous_top, nets, clearance=1.0):
+    """Row height that leaves its tracks and tap ring clear of the band below."""
+    return previous_top + clearance + 0.8 + 0.7 + 0.8 * (len(nets) - 1)
+
+
+def draw_core(layout):
+    sheet = Sheet(layout, "bias_core")
+    x0 = 3.0
+    points = []
+    rings = []
+
+    # resistors: R with end dummies, Rb and Rz
+    r_nets = ["X", "VSS", "VPB", "VPC", "DZ", "VDD"]
+    base = band_base(0.0, r_nets)
+    r_tracks = tracks_below(base, r_nets)
+    r_heads, r_right = resistor_group(sheet, x0, base, R_WIDTH, R_LENGTH, 10)
+    b_heads, b_right = resistor_group(sheet, r_right + 1.5, base, RB_WIDTH, RB_LENGTH, 4)
+    z_heads, z_right = resistor_group(sheet, b_right + 1.5, base, R_WIDTH, RZ_LENGTH, 2)
+    for k in range(1, 8):
+        end = 1 if k % 2 else 0
+        bridge(sheet, r_heads[k][end], r_heads[k + 1][end])
+    for k in range(3):
+        end = 1 if k % 2 == 0 else 0
+        bridge(sheet, b_heads[k][end], b_heads[k + 1][end])
+    bridge(sheet, z_heads[0][1], z_heads[1][1])
+    for ends in (r_heads[0], r_heads[9]):
+        (x, bottom), (_, top) = ends
+        sheet.box("met1", x - R_WIDTH / 2 + 0.05, bottom, x + R_WIDTH / 2 - 0.05, top)
+    r_points = [(r_heads[1][0], "X"), (r_heads[8][0], "VSS"), (r_heads[0][0], "VSS"), (r_heads[9][0], "VSS"),
+                (b_heads[0][0], "VPB"), (b_heads[3][0], "VPC"), (z_heads[0][0], "DZ"), (z_heads[1][0], "VDD")]
+    ring = (x0 - 1.0, min(r_tracks.values()) - 0.8, z_right + 1.0, base + 4.16 + R_LENGTH + 1.0)
+    tap_ring(sheet, *ring, "p")
+    rings.append(("VSS", ring, r_tracks))
+    points.append(([(x, y, net) for (x, y), net in r_points], r_tracks))
+
+    # M1 and its half copy in one common-centroid row
+    n_nets = ["VSS", "Y", "VPC"]
+    base = band_base(ring[3], n_nets)
+    n_tracks = tracks_below(base, n_nets)
+    reference = row(sheet, x0, base, "n", L_MIRROR, [REFERENCE], "VSS")
+    ring = (x0 - 1.0, min(n_tracks.values()) - 0.8, reference[-1].right + 1.0, reference[0].bar_top + 1.0)
+    tap_ring(sheet, *ring, "p")
+    rings.append(("VSS", ring, n_tracks))
+    points.append((reference, n_tracks))
+    gates = [(reference[1:2], "X")]
+
+    # M2, and beside it the follower in a p-well isolated by deep n-well
+    m_nets = ["X", "D", "VSS", "VPB", "VDD"]
+    base = band_base(ring[3] + 3.0, m_nets)
+    m_tracks = tracks_below(base, m_nets)
+    m2 = row(sheet, x0, base, "nlvt", L_CASCODE, [["X", "D", "X"]], "VSS")
+    ring = (x0 - 1.0, min(m_tracks.values()) - 0.8, m2[-1].right + 1.0, m2[0].bar_top + 1.0)
+    tap_ring(sheet, *ring, "p")
+    rings.append(("VSS", ring, m_tracks))
+    points.append((m2, m_tracks))
+    gates.append((m2[1:2], "Y"))
+
+    fx = ring[2] + 6.0
+    follower = Mos(sheet, fx, base + 1.0, "nlvt", FINGER, L_CASCODE, ["VDD", "VPB"])
+    well_ring = (fx - 1.0, min(m_tracks.values()) - 0.8, follower.right + 1.0, follower.bar_top + 1.0)
+    tap_ring(sheet, *well_ring, "p")
+    deep = (well_ring[0] - 2.2, well_ring[1] - 2.2, well_ring[2] + 2.2, well_ring[3] + 2.2)
+    sheet.box("dnwell", *deep)
+    outer = (deep[0] - 0.4, deep[1] - 0.4, deep[2] + 0.4, deep[3] + 0.4)
+    for side in [(outer[0], outer[1], outer[0] + 1.43, outer[3]), (outer[2] - 1.43, outer[1], outer[2], outer[3]),
+                 (outer[0], outer[1], outer[2], outer[1] + 1.43), (outer[0], outer[3] - 1.43, outer[2], outer[3])]:
+        sheet.box("nwell", *side)
+    n_ring = (deep[0] + 0.315, deep[1] + 0.315, deep[2] - 0.315, deep[3] - 0.315)
+    tap_ring(sheet, *n_ring, "n")
+    rings += [("VPB", well_ring, m_tracks), ("VDD", n_ring, m_tracks)]
+    points.append(([follower], m_tracks))
+    gates.append(([follower], "D"))
+
+    # pfet mirror and cascodes in one n-well
+    p_nets = ["VDD", "AY", "AD"]
+    base = band_base(max(ring[3], outer[3]) + 4.5, p_nets)
+    p_tracks = tracks_below(base, p_nets)
+    mirror = row(sheet, x0, base, "p", L_MIRROR, [MIRROR], "VDD")
+    c_nets = ["VDD", "AY", "AD", "Y", "D"]
+    base = mirror[0].bar_top + 0.5 + 0.7 + 0.8 * (len(c_nets) - 1)
+    c_tracks = tracks_below(base, c_nets)
+    cascode = row(sheet, x0, base, "p", L_CASCODE, CASCODE, "VDD")
+    ring = (x0 - 1.0, min(p_tracks.values()) - 0.8, max(mirror[-1].right, cascode[-1].right) + 1.0, cascode[0].bar_top + 1.0)
+    tap_ring(sheet, *ring, "n")
+    sheet.box("nwell", ring[0] - 0.45, ring[1] - 0.45, ring[2] + 0.45, ring[3] + 0.45)
+    rings.append(("VDD", ring, p_tracks))
+    points += [(mirror, p_tracks), (cascode, c_tracks)]
+    gates += [(mirror[1:2], "VPB"), (cascode[1:-1], "VPC")]
+
+    # wiring
+    right = max([outer[2]] + [box[2] for _, box, _ in rings])
+    spines = Spines(sheet, ["X", "VPB", "VPC", "AY", "AD", "VDD", "DZ", "D", "VSS", "Y"], right + 2.0)
+    for items, tracks in points:
+        if isinstance(items[0], Mos):
+            spines.strap(items, tracks)
+        else:
+            spines.hang(items, tracks)
+    for devices, net in gates:
+        spines.gate(devices, net)
+    for net, (left, _, _, _), tracks in rings:
+        spines.tie(net, left, tracks[net])
+
+    # loop capacitors over the devices
+    cy = (1.0, 1.0, CY_SIDE, CY_SIDE)
+    cd = (1.0, 1.0 + CY_SIDE + 1.6, CD_SIDE, CD_SIDE)
+    mim(sheet, *cy)
+    mim(sheet, *cd)
+    spines.plates(cy, "VSS", "Y")
+    spines.plates(cd, "DZ", "D")
+    spines.finish(["VDD", "VSS", "VPB", "VPC", "X", "Y", "D"])
+    return sheet
+
+
+def main(out):
+    Path(out).mkdir(parents=True, exist_ok=True)
+    for draw in (draw_core, draw_startup):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        sheet = draw(layout)
+        layout.write(str(Path(out) / (sheet.cell.name + ".gds")))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
