@@ -7,7 +7,7 @@ CONFIG  := signoff/dapple_bias.toml
 JOBS    ?= $(shell nproc)
 BENCHES := trim supply psrr startup noise mismatch quiescent vco compliance loop pushing
 
-.PHONY: setup typical test pytest signoff plots lock crossings clean
+.PHONY: setup typical test pytest signoff plots lock crossings margins clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -43,3 +43,13 @@ clean:
 # once, outside CI: the crossings of the ranges that the corners leave out
 crossings:
 	signoff run benches/crossings.toml -j $(JOBS) --only spec --out build/crossings
+
+# once, outside CI: least Vds - Vdsat of each block on the schematic
+margins:
+	@mkdir -p build
+	@signoff sim benches/margins.toml margins --schematic --corner ss_cold_rlow,ff_hot_rhigh \
+	  -j $(JOBS) --out build/margins > build/margins.log 2>&1; status=$$?; \
+	for log in build/margins/spec/margins/*/run.log; do \
+	  grep -h '^margins: least' $$log | sed "s|^margins:|$$(basename $$(dirname $$log))|"; \
+	done; \
+	grep '^row ' build/margins.log; exit $$status

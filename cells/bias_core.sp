@@ -5,8 +5,11 @@
 .subckt bias_core VDD VSS VPB VPC X Y D
 
 * reference pair
+* M2 sits in an isolated p-well tied to X. With its body on VSS its
+* threshold rises by about 0.1 V at 0.62 V of source bias, and the
+* cascode into Y kept only 39 mV above Vdsat at ss, -20 C, 1.62 V.
 xm1     Y     X     VSS   VSS   sky130_fd_pr__nfet_01v8      w=80  l=2  nf=8  ad=11.6  as=11.6  pd=92.6  ps=92.6  $ wide, a few kT/q above Vth at 10 uA
-xm2     D     Y     X     VSS   sky130_fd_pr__nfet_01v8_lvt  w=20  l=1  nf=2  ad=2.9   as=2.9   pd=23.2  ps=23.2  $ lvt keeps Y low for the pfet leg at 1.62 V
+xm2     D     Y     X     X     sky130_fd_pr__nfet_01v8_lvt  w=40  l=1  nf=4  ad=5.8   as=5.8   pd=46.3  ps=46.3  $ lvt, wide and body on X keep Y low for the pfet leg at 1.62 V
 
 * R = Vgs1 / 10 uA, eight segments for a common-centroid row
 xr1     X     R1    VSS         sky130_fd_pr__res_high_po    w=1.41  l=28.9  $ 7.2 kohm each, 57.5 kohm in all
@@ -29,7 +32,7 @@ xcd     D     VPC   AD    VDD   sky130_fd_pr__pfet_01v8      w=40  l=1  nf=4  ad
 * on VSS it passes only 0.8 of the supply ripple on D to VPB, which gave
 * 73 %/V at 1 MHz in the mirror legs.
 xmf     VDD   D     VPB   VPB   sky130_fd_pr__nfet_01v8_lvt  w=10  l=1  nf=1  ad=2.9   as=2.9   pd=25.8  ps=25.8  $ wide for gm, VPB pole above the D loop crossover
-xrb     VPB   VPC   VSS         sky130_fd_pr__res_high_po    w=0.69  l=80    $ 38 kohm, VPC 0.19 V below VPB at 5 uA
+xrb     VPB   VPC   VSS         sky130_fd_pr__res_high_po    w=0.69  l=100   $ 47 kohm, VPC 0.22 V below VPB at 5 uA, mirror Vds 0.1 V above Vdsat
 xms     VPC   X     VSS   VSS   sky130_fd_pr__nfet_01v8      w=40  l=2  nf=4  ad=5.8   as=5.8   pd=46.3  ps=46.3  $ half of M1, 5 uA that tracks I
 
 * loop compensation
@@ -43,6 +46,7 @@ cw_y    Y     VSS   16f   $ 80 um
 cw_d    D     VSS   10f
 cw_vpb  VPB   VSS   40f   $ 200 um, runs on to the trim legs
 cw_pwl  VPB   VDD   110f  $ follower p-well to deep n-well, 120 um2
+cw_pwx  X     VDD   140f  $ M2 p-well to deep n-well, 150 um2
 cw_vpc  VPC   VSS   40f   $ 200 um, runs on to the trim legs
 cw_ay   AY    VSS   2f
 cw_ad   AD    VSS   2f

@@ -56,13 +56,13 @@ The macro has no enable and no power-down. Its pins are listed below.
 --------
 
 M1 (80/2) carries the current of the pfet leg into Y. The follower M2, an
-nfet_01v8_lvt, sets X = Y - Vgs2 and drives R, and its drain D takes the
-current of a second pfet leg. Both pfet legs are unit legs, a 40/2 mirror
-device under a 40/1 cascode. Their gates VPB and VPC are set from D by an
-nfet follower, which sits in an isolated p-well tied to its source, and a
-38 kohm resistor Rb that carries a copy of half of M1's current. D therefore
-sits about 0.55 V above VPB, which leaves M2 room to run at 1.62 V with the
-high pfet_01v8 threshold.
+nfet_01v8_lvt of 40/1 in an isolated p-well tied to X, sets X = Y - Vgs2 and
+drives R, and its drain D takes the current of a second pfet leg. Both pfet
+legs are unit legs, a 40/2 mirror device under a 40/1 cascode. Their gates
+VPB and VPC are set from D by an nfet follower, which sits in an isolated
+p-well tied to its source, and a 47 kohm resistor Rb that carries a copy of
+half of M1's current. D therefore sits about 0.55 V above VPB, which leaves
+M2 room to run at 1.62 V with the high pfet_01v8 threshold.
 
 The core has two feedback loops. The main loop (Y, M2, X, M1) is
 compensated by 9.8 pF on Y and crosses unity near 1.8 MHz. The follower loop

@@ -115,3 +115,59 @@ so the start-up acted 0.5 us after the ramp, and M2 alone then took 1.5 us
 to empty the 7.2 pF on D while the follower held VPB up. A 0.2 pF capacitor
 from VDD to N now lifts N during the ramp, and a third start-up nfet (port
 DRAIN) pulls D down with KICK and SEED. The worst figure fell to about 6.4 us.
+
+13 Saturation margin below 0.1 V at ss_cold_rlow
+================================================
+
+At ss_cold_rlow (1.62 V, -20 C, code 8) the cascode into Y kept 39 mV of
+Vds above Vdsat, and every pfet mirror device of the core and the trim DAC
+69 to 72 mV, against the 0.1 V that the plan asks of every device. At
+ff_hot_rhigh the mirror devices kept 70 to 72 mV. V(Y) = V(X) + Vgs2 stood
+at 1.289 V, because M2's source sits on X (0.62 V) with its body on VSS,
+and the body effect raised its threshold. Rb dropped only 0.19 V from VPB to
+VPC, and that drop is nearly all the Vds a mirror device gets.
+
+M2 is now 40/1 in four fingers, in an isolated p-well tied to X, which puts
+V(Y) at 1.160 V at ss_cold_rlow. Width alone was not enough: at 160/1 with
+its body on VSS, V(Y) was 1.206 V and the two devices of the leg into Y
+together still fell 8 mV short. Rb is now 47 kohm (0.22 V), which moves Vds
+from every cascode to its mirror device. The cost falls on the follower sink
+MS, whose drain is VPC. Wider pfet mirror devices would have lowered their
+Vdsat, but every trim leg would then have had to widen to keep its ratio.
+M2's p-well to deep n-well capacitance stands in the core's parasitic group
+as 140 fF from X to VDD, as the follower's does (section 7).
+
+The table gives the least Vds - Vdsat of each block over codes 0, 8 and 15,
+with the device that sets it, from ``make margins`` on the schematic before
+and after the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Block
+     - ss_cold_rlow, before
+     - ss_cold_rlow, after
+     - ff_hot_rhigh, before
+     - ff_hot_rhigh, after
+   * - Core
+     - 39 mV (cascode into Y)
+     - 106 mV (MS)
+     - 70 mV (mirror into D)
+     - 104 mV (mirror into D)
+   * - Trim DAC
+     - 71 mV (cascode-bias mirror)
+     - 108 mV (cascode-bias mirror)
+     - 71 mV (cascode-bias mirror)
+     - 105 mV (cascode-bias mirror)
+   * - Distribution
+     - 152 mV (reference bottom)
+     - 152 mV (reference bottom)
+     - 107 mV (reference bottom)
+     - 107 mV (reference bottom)
+
+The least working supply stays at 1.50 V at ss_cold_rlow and 1.36 V at tt
+(``signoff sim signoff/dapple_bias.toml supply --corner tt,ss_cold_rlow``).
+Below 1.62 V, VPC falls with the supply and MS leaves saturation first. The
+project's own row supply_headroom holds this figure to 1.52 V at every
+corner.

@@ -73,6 +73,18 @@ otherwise.
      - minor
      - Corrected in the plan. Neither failed a row.
      - None needed.
+   * - Saturation margin below the plan's 0.1 V at ss_cold_rlow: 39 mV on
+       the cascode into Y, 69 to 72 mV on the pfet mirror devices
+     - major
+     - M2 of 40/1 in an isolated p-well tied to X, which lowers V(Y) from
+       1.289 to 1.160 V at ss_cold_rlow. Rb of 47 kohm, 0.22 V from VPB to
+       VPC (design notes, section 13).
+     - ``make margins`` on the schematic, codes 0, 8 and 15, least
+       Vds - Vdsat of core, trim DAC and distribution: 106, 108 and 152 mV
+       at ss_cold_rlow, 104, 105 and 107 mV at ff_hot_rhigh. supply bench
+       at tt and ss_cold_rlow: least working supply 1.36 and 1.50 V, held
+       to 1.52 V by the project's row supply_headroom. These are
+       ``signoff sim`` runs on the changed cells, not the run of section 3.
 
 2 Second review of the plan
 ===========================
