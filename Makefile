@@ -3,11 +3,12 @@
 # ---------------------------------------------------------------
 
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/dapple_bias.toml
 JOBS    ?= $(shell nproc)
 BENCHES := trim supply psrr startup noise mismatch quiescent vco compliance loop pushing
 
-.PHONY: setup typical test pytest signoff plots lock crossings margins clean
+.PHONY: setup typical test pytest signoff layout plots lock crossings margins clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -26,13 +27,22 @@ typical:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG) -j $(JOBS)
+# drawn core and start-up, never committed
+layout:
+	$(KLAYOUT_PYTHON) layout/bias_layout.py build/gds
+
+# both configurations run whole, whatever the first one's verdict
+signoff: layout
+	@status=0; \
+	signoff run signoff/bias_core.toml -j $(JOBS) || status=1; \
+	signoff run $(CONFIG) -j $(JOBS) || status=1; \
+	exit $$status
 
 test: pytest signoff
 
-plots:
+plots: layout
 	$(PYTHON) doc/plots/make_plots.py
+	$(KLAYOUT_PYTHON) doc/plots/layout_plot.py build/gds doc/plots/layout.png
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

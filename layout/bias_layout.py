@@ -116,7 +116,7 @@ class Mos:
         implant = "psdm" if kind == "p" else "nsdm"
         sheet.box(implant, x - 0.125, y - 0.125, self.right + 0.125, y + width + 0.125)
         if kind == "nlvt":
-            sheet.box("lvtn", x - 0.18, y - 0.18, self.right + 0.18, y + width + GATE_GAP)
+            sheet.box("lvtn", x - ISLAND_GAP / 2 - 0.02, y - 0.18, self.right + ISLAND_GAP / 2 + 0.02, y + width + GATE_GAP)
 
         # fingers and gate bar
         bar_bottom = y + width + GATE_GAP
@@ -369,7 +369,7 @@ L_CASCODE = 1.0      # pfet cascodes, M2 and the follower
 R_WIDTH   = 1.41     # R segments and Rz
 R_LENGTH  = 28.9
 RB_WIDTH  = 0.69
-RB_LENGTH = 20.0     # four in series
+RB_LENGTH = 25.0     # four in series
 RZ_LENGTH = 15.0     # two in series
 CY_SIDE   = 70.0
 CD_SIDE   = 60.0
@@ -387,6 +387,23 @@ def row(sheet, x, y, kind, length, islands, rail):
         devices.append(Mos(sheet, devices[-1].right + ISLAND_GAP, y, kind, FINGER, length, nets))
     devices.append(dummy(sheet, devices[-1].right + ISLAND_GAP, y, kind, FINGER, length, rail))
     return devices
+
+
+def isolated(sheet, devices, bottom, body, tracks, rings):
+    """A p-well ring on the body net around the devices, in deep n-well with
+    an n-well ring on VDD over its edge. Returns the deep n-well."""
+    well_ring = (devices[0].x - 1.0, bottom, devices[-1].right + 1.0, max(d.bar_top for d in devices) + 1.0)
+    tap_ring(sheet, *well_ring, "p")
+    deep = (well_ring[0] - 2.2, well_ring[1] - 2.2, well_ring[2] + 2.2, well_ring[3] + 2.2)
+    sheet.box("dnwell", *deep)
+    outer = (deep[0] - 0.4, deep[1] - 0.4, deep[2] + 0.4, deep[3] + 0.4)
+    for side in [(outer[0], outer[1], outer[0] + 1.43, outer[3]), (outer[2] - 1.43, outer[1], outer[2], outer[3]),
+                 (outer[0], outer[1], outer[2], outer[1] + 1.43), (outer[0], outer[3] - 1.43, outer[2], outer[3])]:
+        sheet.box("nwell", *side)
+    n_ring = (deep[0] + 0.315, deep[1] + 0.315, deep[2] - 0.315, deep[3] - 0.315)
+    tap_ring(sheet, *n_ring, "n")
+    rings += [(body, well_ring, tracks), ("VDD", n_ring, tracks)]
+    return deep
 
 
 def band_base(previous_top, nets, clearance=1.0):
@@ -435,32 +452,20 @@ def draw_core(layout):
     points.append((reference, n_tracks))
     gates = [(reference[1:2], "X")]
 
-    # M2, and beside it the follower in a p-well isolated by deep n-well
-    m_nets = ["X", "D", "VSS", "VPB", "VDD"]
+    # M2 and the follower, each in a p-well on its source, isolated by deep n-well
+    m_nets = ["X", "D", "VPB", "VDD"]
     base = band_base(ring[3] + 3.0, m_nets)
     m_tracks = tracks_below(base, m_nets)
-    m2 = row(sheet, x0, base, "nlvt", L_CASCODE, [["X", "D", "X"]], "VSS")
-    ring = (x0 - 1.0, min(m_tracks.values()) - 0.8, m2[-1].right + 1.0, m2[0].bar_top + 1.0)
-    tap_ring(sheet, *ring, "p")
-    rings.append(("VSS", ring, m_tracks))
+    m2 = row(sheet, x0 + 3.6, base, "nlvt", L_CASCODE, [["X", "D", "X", "D", "X"]], "X")
+    deep_m2 = isolated(sheet, m2, min(m_tracks.values()) - 0.8, "X", m_tracks, rings)
     points.append((m2, m_tracks))
     gates.append((m2[1:2], "Y"))
 
-    fx = ring[2] + 6.0
-    follower = Mos(sheet, fx, base + 1.0, "nlvt", FINGER, L_CASCODE, ["VDD", "VPB"])
-    well_ring = (fx - 1.0, min(m_tracks.values()) - 0.8, follower.right + 1.0, follower.bar_top + 1.0)
-    tap_ring(sheet, *well_ring, "p")
-    deep = (well_ring[0] - 2.2, well_ring[1] - 2.2, well_ring[2] + 2.2, well_ring[3] + 2.2)
-    sheet.box("dnwell", *deep)
-    outer = (deep[0] - 0.4, deep[1] - 0.4, deep[2] + 0.4, deep[3] + 0.4)
-    for side in [(outer[0], outer[1], outer[0] + 1.43, outer[3]), (outer[2] - 1.43, outer[1], outer[2], outer[3]),
-                 (outer[0], outer[1], outer[2], outer[1] + 1.43), (outer[0], outer[3] - 1.43, outer[2], outer[3])]:
-        sheet.box("nwell", *side)
-    n_ring = (deep[0] + 0.315, deep[1] + 0.315, deep[2] - 0.315, deep[3] - 0.315)
-    tap_ring(sheet, *n_ring, "n")
-    rings += [("VPB", well_ring, m_tracks), ("VDD", n_ring, m_tracks)]
+    follower = Mos(sheet, deep_m2[2] + 6.3 + 3.2, base + 1.0, "nlvt", FINGER, L_CASCODE, ["VDD", "VPB"])
+    deep_mf = isolated(sheet, [follower], min(m_tracks.values()) - 0.8, "VPB", m_tracks, rings)
     points.append(([follower], m_tracks))
     gates.append(([follower], "D"))
+    outer = (deep_m2[0] - 0.4, deep_m2[1] - 0.4, deep_mf[2] + 0.4, max(deep_m2[3], deep_mf[3]) + 0.4)
 
     # pfet mirror and cascodes in one n-well
     p_nets = ["VDD", "AY", "AD"]
