@@ -134,8 +134,7 @@ together still fell 8 mV short. Rb is now 47 kohm (0.22 V), which moves Vds
 from every cascode to its mirror device. The cost falls on the follower sink
 MS, whose drain is VPC. Wider pfet mirror devices would have lowered their
 Vdsat, but every trim leg would then have had to widen to keep its ratio.
-M2's p-well to deep n-well capacitance stands in the core's parasitic group
-as 140 fF from X to VDD, as the follower's does (section 7).
+M2's p-well needs a second deep n-well in the drawn core (section 16).
 
 The table gives the least Vds - Vdsat of each block over codes 0, 8 and 15,
 with the device that sets it, from ``make margins`` on the schematic before
@@ -171,3 +170,49 @@ The least working supply stays at 1.50 V at ss_cold_rlow and 1.36 V at tt
 Below 1.62 V, VPC falls with the supply and MS leaves saturation first. The
 project's own row supply_headroom holds this figure to 1.52 V at every
 corner.
+
+14 Implants and lvtn of neighbouring islands too close
+=====================================================
+
+The first drawing of the start-up placed its nfet islands 0.6 um apart, so
+their nsdm layers were 0.35 um apart against the 0.38 um of rule nsdm.1, and
+the lvtn layers of M2's islands broke lvtn.2 in the same way. Islands of one
+row are now 0.7 um apart, and lvtn reaches half that gap on each side, so the
+lvtn of a row merges into one shape.
+
+15 Metal 3 islands under the minimum area
+=========================================
+
+The via stacks from the met4 top plates down to met2 left a 0.37 um square of
+met3, 0.14 um2 against the 0.24 um2 of rule m3.6 (KLayout and Magic). Every
+met3 pad of a via stack is now 0.5 um square.
+
+16 Supply shorts in the first extraction of the core
+====================================================
+
+Magic's first extraction of bias_core joined VDD, VSS, VPB and X into one
+net. Two faults of placement caused it. The spine channel was placed right
+of the last band drawn (the pfet rows), but the M1 row is wider, so two
+spines ran over its right dummy. The deep n-well block of the follower
+reached 2.6 um below its own p-well ring, into the p-tap ring of the M1 row,
+so the VDD n-tap ring touched the VSS ring. The channel now starts right of
+every tap ring, and the band with the deep n-well keeps 3 um more from the
+band below.
+
+When M2 moved into its own p-well on X (section 13), it got a second deep
+n-well, 6.3 um from the follower's (rule dnwell.2), rather than a second
+p-well inside the follower's deep n-well.
+
+17 Well capacitance is not in the extraction
+============================================
+
+Magic extracts wiring capacitance only, so the p-well to deep n-well
+junctions of M2 and the follower (estimated at 140 fF from X to VDD and 110 fF
+from VPB to VDD on the schematic) are absent from the extracted core. The
+estimates were ideal capacitors, which LVS refuses, so they left the
+schematic with the wire estimates. The junction from VPB to VDD helps the
+pfet mirror follow the supply, so the extracted core is the pessimistic case
+for supply sensitivity: at tt it moved from 1.64 to 2.75 %/V (psrr bench,
+``signoff sim signoff/dapple_bias.toml psrr --corner tt``, schematic cells
+with estimates against the drawn core), well inside the 10 %/V of the
+specification.
