@@ -212,7 +212,8 @@ from VPB to VDD on the schematic) are absent from the extracted core. The
 estimates were ideal capacitors, which LVS refuses, so they left the
 schematic with the wire estimates. The junction from VPB to VDD helps the
 pfet mirror follow the supply, so the extracted core is the pessimistic case
-for supply sensitivity: at tt it moved from 1.64 to 2.75 %/V (psrr bench,
-``signoff sim signoff/dapple_bias.toml psrr --corner tt``, schematic cells
-with estimates against the drawn core), well inside the 10 %/V of the
-specification.
+for supply sensitivity. At tt the psrr bench gave 1.64 %/V on the schematic
+with the estimates, 2.01 %/V on the schematic without them, and 2.75 %/V on
+the drawn core, whose wiring adds 35 fF from VDD to X (``signoff sim
+signoff/dapple_bias.toml psrr --corner tt``, with ``--schematic`` for the
+first two). All three are well inside the 10 %/V of the specification.
