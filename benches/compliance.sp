@@ -1,5 +1,9 @@
 compliance: output current as each output moves from 0.4 V to VDD
 
+.include cells/bias_core.sp
+.include cells/bias_startup.sp
+.include cells/bias_trim.sp
+.include cells/bias_distribution.sp
 .include cells/dapple_bias.sp
 .include benches/fixture.sp
 .param code=8

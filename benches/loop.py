@@ -12,13 +12,16 @@ import numpy as np
 from measure.loop_gain import break_gate, margins, tian
 from measure.table import MeasureError, read_table, run
 
-# break: gate net, source net of the broken device, probe net, and the
-# driver node as seen from the deck (Y and D are ports, wired at the top level)
+# break: gate net, drain or source net of the broken device, probe net, and
+# the driver node as seen from the deck (Y and D are ports, wired at the top)
 LOOPS = {
     "main": ("Y", "X", "YP", "xdut.y"),
     "follower": ("D", "VPB", "DP", "xdut.d"),
 }
 COLUMNS = ["drv_re", "drv_im", "load_re", "load_im", "ipr_re", "ipr_im"]
+
+# The four leaf cells come in through the netlist, the broken core among
+# them. Including cells/*.sp as well would bring back an unbroken core.
 
 DECK = """loop: Tian double injection at each core loop break
 .include {header}
@@ -64,8 +67,9 @@ alterparam iac_{probe}=0
 
 
 def write_deck(folder, header, netlist_text):
-    for gate, source, probe, _ in LOOPS.values():
-        netlist_text, _ = break_gate(netlist_text, "bias_core", gate, source, probe)
+    fingers = {}
+    for name, (gate, channel, probe, _) in LOOPS.items():
+        netlist_text, fingers[name] = break_gate(netlist_text, "bias_core", gate, channel, probe)
     probed = folder / "probed.spice"
     probed.write_text(netlist_text)
 
@@ -76,7 +80,7 @@ def write_deck(folder, header, netlist_text):
         runs += RUN.format(probe=probe.lower(), driver=driver, name=name, injection="i", vac=0, iac=1)
     deck = folder / "loop.sp"
     deck.write_text(DECK.format(header=header, netlist=probed, probe_params=params.lower(), runs=runs))
-    return deck
+    return deck, fingers
 
 
 def complex_column(table, stem):
@@ -87,7 +91,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    deck = write_deck(folder, header, netlist_text)
+    deck, fingers = write_deck(folder, header, netlist_text)
+    for name, count in fingers.items():
+        print(f"{name}_fingers = {count}")
 
     log = folder / "loop.log"
     with open(log, "w") as output:

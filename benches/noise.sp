@@ -1,5 +1,9 @@
 noise: output current noise density at 100 kHz
 
+.include cells/bias_core.sp
+.include cells/bias_startup.sp
+.include cells/bias_trim.sp
+.include cells/bias_distribution.sp
 .include cells/dapple_bias.sp
 .include benches/fixture.sp
 .param code=8

@@ -1,5 +1,9 @@
 pushing: VCO frequency against supply, on this macro and on a divider
 
+.include cells/bias_core.sp
+.include cells/bias_startup.sp
+.include cells/bias_trim.sp
+.include cells/bias_distribution.sp
 .include cells/dapple_bias.sp
 .include benches/fixture.sp
 .include benches/vco_ring.sp
@@ -19,6 +23,8 @@ xvco      VDD 0 IOUT0 OUTB  vco_ring
 xdiv      VDD 0 DIVB  divider_bias
 xvcodiv   VDD 0 DIVB  OUTD  vco_ring
 
+* The fast edges are inside the rings, not on an ideal source. Checked once
+* with method=gear at tt: ratio 0.01037 against 0.01026.
 .tran 20p 2u 0 50p
 
 .control

@@ -1,5 +1,9 @@
 quiescent: supply current with the outputs delivered, after start-up
 
+.include cells/bias_core.sp
+.include cells/bias_startup.sp
+.include cells/bias_trim.sp
+.include cells/bias_distribution.sp
 .include cells/dapple_bias.sp
 .include benches/fixture.sp
 .param code=8
@@ -15,6 +19,8 @@ vout3     IOUT3  0   0.9
 
 * The output currents return through VSS, so the source current holds the
 * core, start-up, trim and cascode bias legs alone.
+* No fast edge on an ideal source, so the default integration stays. Checked
+* once with method=gear at tt: idd_ua 39.635 against 39.636 at code 15.
 .tran 10n 30u 0 50n uic
 
 .control

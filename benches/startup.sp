@@ -1,5 +1,9 @@
 startup: output settling after a supply ramp from zero
 
+.include cells/bias_core.sp
+.include cells/bias_startup.sp
+.include cells/bias_trim.sp
+.include cells/bias_distribution.sp
 .include cells/dapple_bias.sp
 .include benches/fixture.sp
 .param code=8 ramp=1u
@@ -7,32 +11,50 @@ startup: output settling after a supply ramp from zero
 vsupply   SRC    0   pwl(0 0 {ramp} {vdd})
 xfeed     SRC    VDD  supply_feed
 xdrive    TRIM0  TRIM1  TRIM2  TRIM3  trim_drive  code={code}  level={vdd}  rise=1  edge={ramp}
-xdut      VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 IOUT0 IOUT1 IOUT2 IOUT3  dapple_bias
 vout0     IOUT0  0   0.9
 vout1     IOUT1  0   0.9
 vout2     IOUT2  0   0.9
 vout3     IOUT3  0   0.9
 
+* The macro is wired here as in dapple_bias, so that the start-up's injector
+* lines can carry ammeters. Its port currents are read instead of device
+* currents, which an extracted start-up renames.
+xcore     VDD  0  VPB  VPC   X  Y     D                                  bias_core
+xstart    VDD  0  KICK X     SEED     DRAIN                              bias_startup
+xtrim     VDD  0  VPB  VPC   TRIM0  TRIM1  TRIM2  TRIM3  ITRIM  ICAS     bias_trim
+xdist     0    ITRIM  ICAS   IOUT0  IOUT1  IOUT2  IOUT3                  bias_distribution
+vkick     VPC    KICK   0
+vseed     SEED   Y      0
+vdrain    D      DRAIN  0
+
 * the moment the source ramp passes 1.62 V, as a column for the measure
 bt0       T0     0   v={ramp*1.62/vdd}
 
+* No fast edge on an ideal source, so the default integration stays. Checked
+* once with method=gear at tt: settle_us 4.846 against 4.858 (85 C, 1 us ramp).
 .tran 10n {ramp+50u} 0 50n uic
 
 .control
 set num_threads=1
-save v(T0) v(xdut.x) v(xdut.xstart.n) v(xdut.xdist.vnb) v(xdut.icas) i(vout0) i(vout1) i(vout2) i(vout3)
-save @m.xdut.xstart.xnk.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstart.xns.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstart.xnd.msky130_fd_pr__nfet_01v8[id]
+save v(T0) v(x) v(xdist.vnb) v(icas) i(vout0) i(vout1) i(vout2) i(vout3) i(vkick) i(vseed) i(vdrain)
 run
 let last = length(time) - 1
-let x_end = v(xdut.x)[last]
-let n_end = v(xdut.xstart.n)[last]
-let vnb_end = v(xdut.xdist.vnb)[last]
-let vnc_end = v(xdut.icas)[last]
-print x_end n_end vnb_end vnc_end
+let x_end = v(x)[last]
+let vnb_end = v(xdist.vnb)[last]
+let vnc_end = v(icas)[last]
+print x_end vnb_end vnc_end
 
-* injector current after release, kick, seed and drain devices together
-let injected = abs(@m.xdut.xstart.xnk.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xstart.xns.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xstart.xnd.msky130_fd_pr__nfet_01v8[id])
-let release_na = 1e9*injected[last]
+* injector current after release, kick, seed and drain lines together
+* Each line is averaged over the last five ripple periods, because the supply
+* ripple drives displacement current through the port capacitance.
+let window_stop = time[last]
+let window_start = window_stop - 5e-6
+set from = $&window_start
+set to = $&window_stop
+meas tran kick_avg avg i(vkick) from=$from to=$to
+meas tran seed_avg avg i(vseed) from=$from to=$to
+meas tran drain_avg avg i(vdrain) from=$from to=$to
+let release_na = 1e9*(abs(kick_avg) + abs(seed_avg) + abs(drain_avg))
 print release_na
 let t0 = v(T0)
 let iout0 = -i(vout0)

@@ -1,5 +1,9 @@
 supply: output current against the supply, 1.62 to 1.98 V
 
+.include cells/bias_core.sp
+.include cells/bias_startup.sp
+.include cells/bias_trim.sp
+.include cells/bias_distribution.sp
 .include cells/dapple_bias.sp
 .include benches/fixture.sp
 .param code=8

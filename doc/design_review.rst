@@ -51,7 +51,10 @@ otherwise.
      - major
      - The core exports X, which drives the release nfet.
      - startup bench, every corner and both ramps: injector current after
-       release at most 6 pA (0.1% of I is 10 nA).
+       release at most 11 pA at ff_hot_rhigh, 85 C (0.1% of I is 10 nA). It
+       is read through ammeters at the start-up's ports and averaged over
+       five ripple periods, so it holds junction leakage and what remains of
+       the ripple's displacement current.
    * - Trim steering switches starved by body effect
      - major
      - Each switched leg is turned on and off at its cascode gate.

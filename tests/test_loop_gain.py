@@ -131,7 +131,99 @@ def test_break_moves_only_the_named_gate():
     assert text.index("vYP") > text.index(".subckt bias_core")
 
 
-@pytest.mark.parametrize("cell, gate, source", [("missing", "Y", "X"), ("bias_core", "Y", "VSS"), ("bias_core", "X", "Y")])
-def test_break_without_its_device_fails(cell, gate, source):
+@pytest.mark.parametrize("cell, gate, channel", [("missing", "Y", "X"), ("bias_core", "Y", "VSS"), ("bias_core", "D", "X")])
+def test_break_without_its_device_fails(cell, gate, channel):
     with pytest.raises(MeasureError):
-        break_gate(NETLIST, cell, gate, source, "P")
+        break_gate(NETLIST, cell, gate, channel, "P")
+
+
+def test_a_second_definition_fails():
+    with pytest.raises(MeasureError, match="2 definitions"):
+        break_gate(NETLIST + NETLIST, "bias_core", "Y", "X", "YP")
+
+
+# loop break in schematic-like and extracted-like core netlists
+
+def gates(text, cell="bias_core"):
+    """Device name to its (drain, gate, source) in cell."""
+    inside, found = False, {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == [".subckt"]:
+            inside = fields[1] == cell
+        elif fields[:1] and fields[0].startswith(".ends"):
+            inside = False
+        elif inside and fields and fields[0][0] in "xX":
+            found[fields[0]] = tuple(fields[1:4])
+    return found
+
+
+def both_loops(text):
+    text, main = break_gate(text, "bias_core", "Y", "X", "YP")
+    text, follower = break_gate(text, "bias_core", "D", "VPB", "DP")
+    return text, main, follower
+
+
+def test_schematic_break_counts_fingers_of_one_line(cases):
+    text, main, follower = both_loops((cases / "loop_break_schematic.spice").read_text())
+    assert (main, follower) == (2, 1)
+    devices = gates(text)
+    assert devices["xm2"] == ("D", "YP", "X")
+    assert devices["xmf"] == ("VDD", "DP", "VPB")
+    assert devices["xm1"] == ("Y", "X", "VSS")
+    assert devices["xms"] == ("VPC", "X", "VSS")
+    assert gates(text, "bias_trim")["xguard"] == ("ITRIM", "Y", "X")
+
+
+def test_extracted_break_moves_every_finger(cases):
+    text, main, follower = both_loops((cases / "loop_break_extracted.spice").read_text())
+    assert (main, follower) == (2, 1)
+    devices = gates(text)
+    assert devices["X2"] == ("D", "YP", "X")
+    assert devices["X3"] == ("X", "YP", "D")
+    assert devices["X7"] == ("VPB", "DP", "VDD")
+    assert devices["X0"] == ("Y", "X", "VSS")
+    assert devices["X1"] == ("VSS", "X", "Y")
+    assert "C0 Y X 0.84f" in text and "X10 Y VSS sky130_fd_pr__cap_mim_m3_1" in text
+    assert "\n+" not in text
+
+
+def test_source_order_does_not_change_the_count(cases):
+    text = (cases / "loop_break_extracted.spice").read_text()
+    swapped = text.replace("X2 D Y X VSUBS", "X2 X Y D VSUBS")
+    assert swapped != text
+    assert break_gate(swapped, "bias_core", "Y", "X", "YP")[1] == 2
+
+
+@pytest.mark.parametrize("old, new", [
+    (None, None),
+    ("X3 X Y D VSUBS sky130_fd_pr__nfet_01v8_lvt", "X3 X Y D VSUBS nfet_lvt_local"),
+])
+def test_a_finger_that_cannot_be_moved_fails(cases, old, new):
+    if old is None:
+        text = (cases / "loop_break_stuck.spice").read_text()
+    else:
+        text = (cases / "loop_break_extracted.spice").read_text()
+        assert old in text
+        text = text.replace(old, new)
+    with pytest.raises(MeasureError, match="X3 in bias_core still has its gate on Y"):
+        break_gate(text, "bias_core", "Y", "X", "YP")
+
+
+def test_an_unreadable_finger_count_fails(cases):
+    text = (cases / "loop_break_schematic.spice").read_text().replace("w=20  l=1  nf=2", "w=20  l=1  nf=two")
+    with pytest.raises(MeasureError, match="nf=two"):
+        break_gate(text, "bias_core", "Y", "X", "YP")
+
+
+def test_a_sub_cell_on_both_break_nets_fails(cases):
+    text = (cases / "loop_break_extracted.spice").read_text()
+    text = text.replace("X3 X Y D VSUBS sky130_fd_pr__nfet_01v8_lvt", "X3 VSUBS X D Y m2_half")
+    with pytest.raises(MeasureError, match="X3 in bias_core is an instance of m2_half on both Y and X"):
+        break_gate(text, "bias_core", "Y", "X", "YP")
+
+
+def test_a_probe_name_in_use_fails(cases):
+    text = (cases / "loop_break_extracted.spice").read_text().replace("a_300_12#", "YP")
+    with pytest.raises(MeasureError, match="already on net YP"):
+        break_gate(text, "bias_core", "Y", "X", "YP")
