@@ -232,7 +232,14 @@ items below are not built yet and stand in signoff/pending:
   model_agreement row, and the signed error budget;
 - the layout of the core and start-up, with DRC, LVS and extracted-netlist
   runs;
-- the planted faults (two in circuits, one in the layout).
+- the planted circuit fault that moves a figure of the model, and the
+  planted layout fault.
+
+One planted circuit fault is built. Its patch sizes output 3's bottom mirror
+device at l=7 in a copy of the cells. With it iout_trimmed failed at all
+five corners, worst at ss_cold_rlow with output 3 at 11.0 uA, in the run
+``signoff run signoff/dapple_bias.toml --only faults -j 2`` on the commit
+that added this paragraph.
 
 8 Revision
 ==========
