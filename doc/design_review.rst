@@ -126,5 +126,44 @@ and res low), and tt at 1.8 V with low and with high passives. Every row
 held. The worst figures were a start-up of 6.30 us (ff, 85 C, 1.62 V, res
 high), a sensitivity of 3.96 %/V at the same crossing, a trimmed output of
 10.14 uA (ss, -20 C, 1.98 V, res low) and a phase margin of 66.6 degrees
-(ff, 85 C, 1.62 V, res low). The noise, mismatch, quiescent, vco and pushing
-benches were not run at the crossings.
+(ff, 85 C, 1.62 V, res low).
+
+The noise, mismatch, quiescent and vco benches were run later at the same six
+crossings, one bench at a time, on the cells and benches of the commit that
+added this paragraph, by
+``signoff sim benches/crossings.toml BENCH -j 2 --out build/crossings-BENCH``.
+The mismatch run added ``--corner`` with all six crossings, because a sampled
+row is otherwise run at the first corner alone, and took 30 fixed seeds at
+each crossing. The vco figure is taken at 27 C, as in the function_corners
+row. The quiescent row is specified at the typical corner alone, so its
+crossing figures are given for information. Every row held. The pushing
+bench, a stretch row, was not run at the crossings.
+
+The table below gives the worst figure of each of these rows over the
+crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 14 44
+
+   * - Row
+     - Limit
+     - Worst
+     - Crossing
+   * - noise
+     - at most 10 pA/rtHz
+     - 5.14 pA/rtHz
+     - ss, -20 C, 1.98 V, res low
+   * - mismatch
+     - sigma at most 1.5 %
+     - 0.41 %
+     - ss, -20 C, 1.98 V, res high, 30 samples
+   * - quiescent
+     - at most 60 uA
+     - 53.1 uA
+     - ss, -20 C, 1.98 V, res low, code 15
+   * - function_corners
+     - 7.85 to 13.8 uA
+     - 8.39 uA
+     - ff, 27 C, 1.62 V, res high (highest 12.37 uA at ss, 27 C, 1.98 V,
+       res low)
