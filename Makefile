@@ -8,7 +8,7 @@ CONFIG  := signoff/dapple_bias.toml
 JOBS    ?= $(shell nproc)
 BENCHES := trim supply psrr startup noise mismatch quiescent vco compliance loop pushing
 
-.PHONY: setup typical test pytest signoff layout plots lock crossings margins clean
+.PHONY: setup typical test pytest signoff layout plots lock crossings margins datasheet-runs clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -63,3 +63,9 @@ margins:
 	  grep -h '^margins: least' $$log | sed "s|^margins:|$$(basename $$(dirname $$log))|"; \
 	done; \
 	grep '^row ' build/margins.log; exit $$status
+
+# once, outside CI: trim code steps and the ripple sweep on the drawn core
+datasheet-runs: layout
+	signoff sim benches/datasheet.toml code_step --corner tt,ff_hot -j 2 --out build/code_step
+	signoff sim benches/datasheet.toml psrr_sweep -j 2 --out build/psrr_sweep
+	$(PYTHON) doc/plots/make_plots.py psrr_sweep

@@ -207,6 +207,137 @@ The output current of the untrimmed macro at tt and code 8 is 10.98 uA at
 range (report figure, from the startup and trim benches of the same run, as
 printed by doc/plots/make_plots.py).
 
+4.1 Trim code change while running
+----------------------------------
+
+The trim word is static by the specification. When it is changed while the
+macro runs, the charge of the switched cascode gates lands on VPC, a core
+node, and the outputs fall before they move to the new current. The figures
+below are for the two steps in which every bit toggles, with each pin
+driven through 1 kohm with a 1 ns edge and each output held at 0.9 V. The
+dip is measured below the lower of the starting and final currents, and the
+settling time runs from the trim edge until each output stays within 1% of
+its final current. The four outputs move alike. The dip is deepest about
+0.1 us after the edge. From 0 to 15 the outputs then rise to their final
+current without overshoot. From 8 to 7 they swing back to 2.0% above it at
+about 0.45 us, still below the starting current, and settle without
+ringing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 16 16 12 12 14
+
+   * - Step
+     - Corner
+     - Start (uA)
+     - Final (uA)
+     - Dip (%)
+     - Settling (us)
+     - Dip of X (%)
+   * - 0 to 15
+     - tt
+     - 7.632
+     - 12.147
+     - 6.64
+     - 3.02
+     - 5.13
+   * - 0 to 15
+     - ff_hot
+     - 7.685
+     - 12.269
+     - 4.25
+     - 2.60
+     - 4.86
+   * - 8 to 7
+     - tt
+     - 10.042
+     - 9.737
+     - 6.55
+     - 0.70
+     - 4.70
+   * - 8 to 7
+     - ff_hot
+     - 10.115
+     - 9.839
+     - 5.32
+     - 0.63
+     - 4.43
+
+These figures come from ``signoff sim benches/datasheet.toml code_step
+--corner tt,ff_hot -j 2`` of 2026-12-25, with the core and start-up
+simulated from their drawn layout. They are recorded for this datasheet and
+are not rows of the sign-off.
+
+4.2 Supply sensitivity against frequency
+----------------------------------------
+
+The specification bounds the supply sensitivity at 1 MHz. Over 1 kHz to
+300 MHz it peaks near the crossover of the core's main loop, between 1.2
+and 3.0 MHz, and stays below 5 %/V at every corner. It falls to a notch
+near 70 MHz and rises again to 1.9 to 2.8 %/V at 300 MHz, the end of the
+sweep. The peak of the worst output at each corner is listed below, with
+the ripple taken at the VDD pin behind the bench's 5 ohm and 2 nH source
+and each output held at 0.9 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner
+     - Code 8 peak (%/V)
+     - at (MHz)
+     - at 1 MHz (%/V)
+     - Code 15 peak (%/V)
+     - at (MHz)
+     - at 1 MHz (%/V)
+   * - tt
+     - 3.97
+     - 2.00
+     - 2.75
+     - 4.23
+     - 1.78
+     - 3.01
+   * - ss_cold
+     - 3.84
+     - 1.89
+     - 2.95
+     - 4.01
+     - 1.68
+     - 3.13
+   * - ff_hot
+     - 4.52
+     - 2.00
+     - 2.91
+     - 4.88
+     - 1.78
+     - 3.24
+   * - ss_cold_rlow
+     - 4.29
+     - 2.99
+     - 2.39
+     - 4.43
+     - 2.67
+     - 2.41
+   * - ff_hot_rhigh
+     - 4.16
+     - 1.26
+     - 3.96
+     - 4.50
+     - 1.19
+     - 4.37
+
+The highest peak is 4.88 %/V at 1.78 MHz, at ff_hot and code 15. The sweep
+has 40 points a decade, so a peak frequency is good to about 6%. The curves
+of tt and of that corner are plotted below.
+
+.. image:: plots/psrr_sweep.png
+
+These figures come from ``signoff sim benches/datasheet.toml psrr_sweep
+-j 2`` of 2026-12-25 at all five corners, with the core and start-up
+simulated from their drawn layout, and the plot from
+``doc/plots/make_plots.py psrr_sweep``. They are recorded for this datasheet
+and are not rows of the sign-off.
+
 5 Loads
 =======
 
@@ -237,6 +368,8 @@ items below are not built yet and stand in signoff/pending:
 8 Revision
 ==========
 
-This is the first transistor-level macro. All of its figures come from one
-run, ``signoff run signoff/dapple_bias.toml -j 8`` of 2026-12-25 on the
-commit that added this datasheet. That run ended SIGNOFF OPEN.
+This is the first transistor-level macro. All of its figures, except those
+of sections 4.1 and 4.2, come from one run, ``signoff run
+signoff/dapple_bias.toml -j 8`` of 2026-12-25 on the commit that added this
+datasheet. That run ended SIGNOFF OPEN. Sections 4.1 and 4.2 name their own
+runs.

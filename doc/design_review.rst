@@ -8,7 +8,7 @@ dapple-bias design review
 The plan was reviewed before any design work by reading and hand
 calculation. The table below keeps each failing case that was found, its
 severity, the fix, and the run that now covers it. The figures come from the
-sign-off run named in section 3, on schematic netlists, unless the row says
+sign-off run named in section 4, on schematic netlists, unless the row says
 otherwise.
 
 .. list-table::
@@ -87,7 +87,7 @@ otherwise.
        at ss_cold_rlow, 104, 105 and 107 mV at ff_hot_rhigh. supply bench
        at tt and ss_cold_rlow: least working supply 1.36 and 1.50 V, held
        to 1.52 V by the project's row supply_headroom. These are
-       ``signoff sim`` runs on the changed cells, not the run of section 3.
+       ``signoff sim`` runs on the changed cells, not the run of section 4.
 
 2 Second review of the plan
 ===========================
@@ -123,7 +123,55 @@ corner that would show it.
        removed from a copy of the cells (signoff sim, ss_cold): X stayed
        below 0.2 mV.
 
-3 Runs
+3 Review of the first transistor-level macro
+============================================
+
+The first transistor-level macro was reviewed with decks of the review's
+own, run with ``signoff sim`` at the corners and crossings. Its saturation
+margin case is kept in section 1. The two cases below asked for figures in
+the datasheet, not for a change to the design. Each was run once, outside
+CI, from benches/datasheet.toml, a configuration that includes the locked
+corners and declares rows without limits. Both ran with the core and
+start-up simulated from their drawn layout (``make layout`` first), and with
+the trim DAC and distribution from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 40
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - A trim code change disturbs the core through VPC: the switch gates'
+       charge lands on a core node, and the outputs fall before they move
+       to the new current.
+     - minor
+     - None in the design, since the trim word is static by the
+       specification. The datasheet gives the disturbance and its settling
+       time (datasheet, section 4.1).
+     - ``signoff sim benches/datasheet.toml code_step --corner tt,ff_hot
+       -j 2``, benches/code_step.sp, every bit toggling through 1 kohm with
+       1 ns edges, outputs at 0.9 V, gear integration. Code 0 to 15: dip
+       6.64% and settled within 1% in 3.02 us at tt, 4.25% and 2.60 us at
+       ff_hot. Code 8 to 7: dip below the final current 6.55% and 0.70 us
+       at tt, 5.32% and 0.63 us at ff_hot (9.4% and 7.9% below the
+       starting current). X dips 4.4 to 5.1%. No ringing.
+   * - 1 MHz is not the worst ripple frequency: the sensitivity peaks near
+       the main loop's crossover.
+     - minor
+     - None needed for the row, which is bounded at 1 MHz. The datasheet
+       gives the sensitivity against frequency with its peak (datasheet,
+       section 4.2).
+     - ``signoff sim benches/datasheet.toml psrr_sweep -j 2``,
+       benches/psrr_sweep.sp, 1 kHz to 300 MHz at 40 points a decade,
+       codes 8 and 15, all five corners. Highest peak 4.88 %/V at 1.78 MHz
+       (ff_hot, code 15). Peaks of 3.84 to 4.88 %/V between 1.19 and
+       2.99 MHz at every corner, against 2.39 to 4.37 %/V at 1 MHz. At
+       ss_cold_rlow, code 15, the peak is 4.43 %/V at 2.67 MHz. Every value
+       of the sweep stays below 5 %/V.
+
+4 Runs
 ======
 
 The figures above come from ``signoff run signoff/dapple_bias.toml -j 8``
