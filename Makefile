@@ -51,7 +51,7 @@ clean:
 	rm -rf build
 
 # once, outside CI: the crossings of the ranges that the corners leave out
-crossings:
+crossings: layout
 	signoff run benches/crossings.toml -j $(JOBS) --only spec --out build/crossings
 
 # once, outside CI: least Vds - Vdsat of each block on the schematic
