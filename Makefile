@@ -14,7 +14,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # every bench at the typical corner, then one table of the rows
-typical:
+typical: layout
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt -j $(JOBS) > build/typical.$$bench.log 2>&1 || exit 1; \

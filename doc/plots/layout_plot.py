@@ -18,7 +18,7 @@ STYLE = [
 ]
 
 
-def picture(gds, png, width=1000):
+def picture(gds, png, width=800):
     layout = db.Layout()
     cells = sorted(Path(gds).glob("bias_*.gds"))
     if not cells:

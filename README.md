@@ -20,53 +20,65 @@ deliver it behind an RC filter on their gate line.
       └────────┘
 ```
 
-The whole macro is transistor-level SPICE on the kit. The datasheet is
-doc/datasheet.rst, the review of the plan doc/design_review.rst, and the
-failures met on the way doc/design_notes.rst.
+The whole macro is transistor-level SPICE on the kit. The core and its
+start-up are also drawn, by a klayout.db script in layout/ (`make layout`
+writes build/gds/), and every bench simulates their netlist as Magic
+extracts it from that layout. The trim DAC and the distribution are
+simulated from their schematics. The datasheet is doc/datasheet.rst, the
+review of the plan doc/design_review.rst, and the failures met on the way
+doc/design_notes.rst.
 
 ## Results
 
 The table gives each row of the specification at the typical corner and its
 worst value over the five corners (tt, ss_cold, ff_hot, ss_cold_rlow and
-ff_hot_rhigh). Every figure is from schematic netlists with estimated wire
-loads, in the run `signoff run signoff/dapple_bias.toml -j 8` of 2026-12-25
-on the cells and benches of the commit that added this table. That run ended
-SIGNOFF OPEN.
+ff_hot_rhigh). The netlist column says where the core of each row comes
+from. Every figure is from the run `signoff run signoff/dapple_bias.toml -j 4`
+of 2026-12-25, on the cells, layout and benches of commit b45d36b, which
+ended SIGNOFF OPEN, except core_startup, which is from `signoff run
+signoff/bias_core.toml -j 4` on the same commit, which ended SIGNOFF PASS.
 
-| Row | Limit | Typical | Worst | Where |
-|---|---|---|---|---|
-| iout_trimmed | 9.5 to 10.5 uA | 10.03 | 10.13 | ss_cold_rlow |
-| supply_change | at most 2 % | 0.021 | 0.030 | ff_hot, code 8 |
-| supply_sensitivity | at most 10 %/V | 2.60 | 3.61 | ff_hot_rhigh |
-| startup | at most 10 us | 4.85 | 6.38 | ff_hot_rhigh, 1 us ramp, 85 C |
-| noise | at most 10 pA/rtHz | 4.52 | 5.14 | ss_cold_rlow |
-| mismatch | sigma at most 1.5 % | 0.36 | 0.36 | tt, 30 samples |
-| quiescent | at most 60 uA | 39.6 | 39.6 | tt, code 15 |
-| function_typical | 9.5 to 10.5 uA | 10.03 | 10.03 | tt |
-| function_corners | 7.85 to 13.8 uA | 10.03 | 8.39 | ff_hot_rhigh |
-| compliance | at most 2 % | 0.048 | 0.119 | ff_hot |
-| core_stability | at least 45 deg | 73.8 | 67.6 | ff_hot, follower loop |
-| model_agreement | at most 2 % | not built | | pending |
-| vco_pushing (stretch) | at most 0.5 | 0.010 | 0.059 | ss_cold_rlow |
+| Row | Limit | Typical | Worst | Where | Netlist |
+|---|---|---|---|---|---|
+| iout_trimmed | 9.5 to 10.5 uA | 10.04 | 10.17 | ss_cold_rlow | extracted core |
+| supply_change | at most 2 % | 0.013 | 0.017 | ff_hot, code 8 | extracted core |
+| supply_sensitivity | at most 10 %/V | 2.75 | 3.96 | ff_hot_rhigh | extracted core |
+| startup | at most 10 us | 4.94 | 6.43 | ff_hot_rhigh, 1 us ramp, 85 C | extracted core |
+| noise | at most 10 pA/rtHz | 4.54 | 5.17 | ss_cold_rlow | extracted core |
+| mismatch | sigma at most 1.5 % | 0.40 | 0.40 | tt, 30 samples | extracted core |
+| quiescent | at most 60 uA | 39.7 | 39.7 | tt, code 15 | extracted core |
+| function_typical | 9.5 to 10.5 uA | 10.04 | 10.04 | tt | extracted core |
+| function_corners | 7.85 to 13.8 uA | 10.04 | 8.37 | ff_hot_rhigh | extracted core |
+| compliance | at most 2 % | 0.048 | 0.118 | ff_hot | extracted core |
+| core_stability | at least 45 deg | 74.7 | 68.8 | ff_hot, follower loop | extracted core |
+| core_startup | at most 10 us | 4.94 | 6.43 | ff_hot_rhigh, 1 us ramp, 85 C | extracted core and start-up alone |
+| supply_headroom (own row) | at most 1.52 V | 1.36 | 1.50 | ss_cold_rlow | extracted core |
+| model_agreement | at most 2 % | not built | | pending | |
+| vco_pushing (stretch) | at most 0.5 | 0.010 | 0.058 | ss_cold_rlow | extracted core |
 
-The model row stays open in signoff/pending, with the drawn core, the error
-budget and the planted faults.
+In each row marked extracted core, bias_core and bias_startup come from
+their layout and bias_trim and bias_distribution from their schematics, so
+signoff labels the row "met on the schematic". The model row stays open in
+signoff/pending, with the error budget and the model fault.
 
 ## Use
 
-Three tools must be on the machine: ngspice (45), the SKY130 kit under
-`PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose
+These tools must be on the machine: ngspice (45), Magic, Netgen, KLayout
+and its Python module (taken from `PYTHON_EXE` where that is set), the SKY130
+kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose
 last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failing item is on the pending list.
 
-Set up and run every bench at the typical corner, which prints the table of
-rows:
+Set up, draw the layout and run every bench at the typical corner, which
+prints the table of rows:
 
 ```
 make setup typical
 ```
 
-Run the tests and the whole sign-off, as CI does:
+Run the tests, draw the layout and run both sign-off configurations
+(signoff/bias_core.toml for the drawn core and start-up, then
+signoff/dapple_bias.toml for the macro), as CI does:
 
 ```
 make test
