@@ -135,7 +135,9 @@ The rows of the specification are given below with each output held at
 27 C). The worst column is the worst over the five corners, where the
 corners are tt, ss_cold (ss, 1.62 V, -20 C, passives high), ff_hot (ff,
 1.98 V, 85 C, passives low), ss_cold_rlow and ff_hot_rhigh (passives
-crossed). All figures are from schematic netlists with estimated wire loads.
+crossed). The core and start-up are simulated as extracted from their
+layout, with the wiring capacitance that Magic finds, and the trim DAC and
+distribution from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -148,62 +150,67 @@ crossed). All figures are from schematic netlists with estimated wire loads.
      - Worst at
    * - Output current after trim, 27 C
      - 9.5 to 10.5 uA
-     - 10.03
-     - 10.13
+     - 10.04
+     - 10.17
      - ss_cold_rlow
    * - Output current at code 8, 27 C, driving a VCO
      - 7.85 to 13.8 uA
-     - 10.03
-     - 8.39
-     - ff_hot_rhigh (12.37 at ss_cold_rlow)
+     - 10.04
+     - 8.37
+     - ff_hot_rhigh (12.41 at ss_cold_rlow)
    * - Output change over 1.62 to 1.98 V, codes 0, 8, 15
      - at most 2 %
-     - 0.021
-     - 0.030
+     - 0.013
+     - 0.017
      - ff_hot
    * - Supply sensitivity at 1 MHz
      - at most 10 %/V
-     - 2.60
-     - 3.61
+     - 2.75
+     - 3.96
      - ff_hot_rhigh
    * - Start-up, 1 us and 1 ms ramps, -20 and 85 C
      - at most 10 us
-     - 4.85
-     - 6.38
+     - 4.94
+     - 6.43
      - ff_hot_rhigh, 1 us, 85 C
    * - Output noise at 100 kHz (.noise estimate)
      - at most 10 pA/rtHz
-     - 4.52
-     - 5.14
+     - 4.54
+     - 5.17
      - ss_cold_rlow
    * - Output pair mismatch sigma, before trim
      - at most 1.5 %
-     - 0.36
-     - 0.36
+     - 0.40
+     - 0.40
      - tt, 30 seeds
    * - Quiescent current, codes 0 and 15
      - at most 60 uA
-     - 35.1 and 39.6
-     - 39.6
+     - 35.2 and 39.7
+     - 39.7
      - tt only
    * - Output change from 0.4 V to VDD
      - at most 2 %
      - 0.048
-     - 0.119
+     - 0.118
      - ff_hot
    * - Core phase margin, both loops
      - at least 45 deg
-     - 73.8 and 76.1
-     - 67.6
+     - 74.7 and 77.4
+     - 68.8
      - ff_hot, follower loop
+   * - Least working supply, codes 0, 8 and 15 (own row)
+     - at most 1.52 V
+     - 1.36
+     - 1.50
+     - ss_cold_rlow
    * - VCO pushing against a divider bias (stretch)
      - at most 0.5
      - 0.010
-     - 0.059
+     - 0.058
      - ss_cold_rlow
 
-The output current of the untrimmed macro at tt and code 8 is 10.98 uA at
--20 C, 10.03 uA at 27 C and 8.84 uA at 85 C, a drift of about -19% over the
+The output current of the untrimmed macro at tt and code 8 is 10.99 uA at
+-20 C, 10.04 uA at 27 C and 8.85 uA at 85 C, a drift of about -19% over the
 range (report figure, from the startup and trim benches of the same run, as
 printed by doc/plots/make_plots.py).
 
@@ -344,39 +351,76 @@ and are not rows of the sign-off.
 Each output holds its current from 0.4 V up to VDD. The bench load is a
 five-stage current-starved ring VCO whose input diode is a 16/8
 pfet_01v8_lvt. It keeps IOUT at 0.58 V at ss_cold_rlow with 12.4 uA, and at
-0.87 V at tt, where the VCO runs at 32.6 MHz. A load that pulls an output
+0.87 V at tt, where the VCO runs at 32.7 MHz. A load that pulls an output
 below 0.4 V takes the output cascode out of saturation.
 
 6 Area
 ======
 
-The macro is not drawn yet, so no area is given.
+The core and the start-up are drawn. The trim DAC and the distribution are
+not drawn yet. The areas below are the bounding boxes of the drawn cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Cell
+     - Area
+     - Contents
+   * - bias_core
+     - 9733 um2
+     - devices, resistors and the two MIM capacitors over them
+   * - bias_startup
+     - 1347 um2
+     - five transistors and a 10 x 10 um MIM capacitor
+
+In bias_core the devices stand in bands under the two MIM capacitors (9.8 pF
+on Y, 7.2 pF on D), whose area sets the size of the cell. The pfet mirror
+devices into Y and D are interdigitated in common centroid (ABBA) with a
+dummy at each row end, and their cascodes likewise. M1 and its half copy
+MS share one row in the order A B A A B A, between dummies. The eight
+segments of R lie in one row with a dummy segment at each end, beside Rb and
+Rz. M2 and the follower each sit in a p-well tied to its source, isolated by
+deep n-well with an n-well ring on VDD. Tap rings tie the substrate to VSS
+and the n-wells to VDD. Every net reaches a vertical met1 spine right of the
+devices, where the ports are labelled. The picture below shows bias_core
+(left) and bias_startup.
+
+.. image:: plots/layout.png
+
+The picture is drawn from build/gds by ``doc/plots/layout_plot.py``
+(``make plots``). The areas come from ``signoff run signoff/bias_core.toml
+-j 4`` of 2026-12-25 on commit b45d36b.
 
 7 Verification
 ==============
 
-Every row above is a row of ``signoff run signoff/dapple_bias.toml``, run at
-all five corners, with 30 fixed mismatch seeds for the pair mismatch. The
-items below are not built yet and stand in signoff/pending:
+Every row of section 4 is a row of ``signoff run signoff/dapple_bias.toml``,
+run at all five corners, with 30 fixed mismatch seeds for the pair mismatch.
+The drawn cells are checked by ``signoff run signoff/bias_core.toml``: zero
+DRC errors in KLayout's deck and in Magic's full rules, an LVS match of both
+cells, and the start-up row on the extracted core and start-up (6.43 us at
+worst, ff_hot_rhigh, 1 us ramp, 85 C, against at most 10 us). The items
+below are not built yet and stand in signoff/pending:
 
 - the Python model of output-current error, its model bench and the
   model_agreement row, and the signed error budget;
-- the layout of the core and start-up, with DRC, LVS and extracted-netlist
-  runs;
-- the planted circuit fault that moves a figure of the model, and the
-  planted layout fault.
+- the planted circuit fault that moves a figure of the model.
 
-One planted circuit fault is built. Its patch sizes output 3's bottom mirror
-device at l=7 in a copy of the cells. With it iout_trimmed failed at all
-five corners, worst at ss_cold_rlow with output 3 at 11.0 uA, in the run
-``signoff run signoff/dapple_bias.toml --only faults -j 2`` on the commit
-that added this paragraph.
+Two planted faults are built. The circuit fault sizes output 3's bottom
+mirror device at l=7 in a copy of the cells. With it iout_trimmed failed at
+all five corners, worst at ss_cold_rlow with output 3 at 11.0 uA, in the run
+``signoff run signoff/dapple_bias.toml --only faults -j 2`` on commit
+8005025. The layout fault draws the last finger of the pfet mirror into Y on
+the leg into D, and LVS fails on it, in ``signoff run
+signoff/bias_core.toml -j 4`` on commit b45d36b.
 
 8 Revision
 ==========
 
-This is the first transistor-level macro. All of its figures, except those
-of sections 4.1 and 4.2, come from one run, ``signoff run
-signoff/dapple_bias.toml -j 8`` of 2026-12-25 on the commit that added this
-datasheet. That run ended SIGNOFF OPEN. Sections 4.1 and 4.2 name their own
-runs.
+This revision adds the drawn core and start-up. The figures of sections 4
+and 5 come from ``signoff run signoff/dapple_bias.toml -j 4`` of 2026-12-25
+on commit b45d36b, which ended SIGNOFF OPEN with the model row open, and the
+figures of the drawn cells from ``signoff run signoff/bias_core.toml -j 4``
+on the same commit, which ended SIGNOFF PASS. Sections 4.1 and 4.2 name
+their own runs.

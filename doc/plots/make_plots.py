@@ -108,7 +108,7 @@ if __name__ == "__main__":
         psrr_sweep(args.note)
         sys.exit(0)
 
-    label = "signoff run signoff/dapple_bias.toml, schematic netlists"
+    label = "signoff run signoff/dapple_bias.toml, drawn core and start-up"
     if args.note:
         label += ", " + args.note
     trim_transfer(label)
