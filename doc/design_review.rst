@@ -8,7 +8,7 @@ dapple-bias design review
 The plan was reviewed before any design work by reading and hand
 calculation. The table below keeps each failing case that was found, its
 severity, the fix, and the run that now covers it. The figures come from the
-sign-off run named in section 4, on schematic netlists, unless the row says
+first sign-off run named in section 3, on schematic netlists, unless the row says
 otherwise.
 
 .. list-table::
@@ -76,18 +76,6 @@ otherwise.
      - minor
      - Corrected in the plan. Neither failed a row.
      - None needed.
-   * - Saturation margin below the plan's 0.1 V at ss_cold_rlow: 39 mV on
-       the cascode into Y, 69 to 72 mV on the pfet mirror devices
-     - major
-     - M2 of 40/1 in an isolated p-well tied to X, which lowers V(Y) from
-       1.289 to 1.160 V at ss_cold_rlow. Rb of 47 kohm, 0.22 V from VPB to
-       VPC (design notes, section 13).
-     - ``make margins`` on the schematic, codes 0, 8 and 15, least
-       Vds - Vdsat of core, trim DAC and distribution: 106, 108 and 152 mV
-       at ss_cold_rlow, 104, 105 and 107 mV at ff_hot_rhigh. supply bench
-       at tt and ss_cold_rlow: least working supply 1.36 and 1.50 V, held
-       to 1.52 V by the project's row supply_headroom. These are
-       ``signoff sim`` runs on the changed cells, not the run of section 4.
 
 2 Second review of the plan
 ===========================
@@ -123,12 +111,95 @@ corner that would show it.
        removed from a copy of the cells (signoff sim, ss_cold): X stayed
        below 0.2 mV.
 
-3 Review of the first transistor-level macro
+3 Runs
+======
+
+The figures of sections 1 and 2 come from the first sign-off run,
+``signoff run signoff/dapple_bias.toml -j 8`` of 2026-12-25, on schematic
+netlists with estimated wire loads, all five corners and mismatch with 30
+fixed seeds, before the saturation margins were mended (section 4) and before
+the core was drawn. That run ended SIGNOFF OPEN, with every row met except
+model_agreement, which has no model yet and stands in the pending list.
+
+The macro with the mended sizes and the drawn core and start-up was run by
+``signoff run signoff/dapple_bias.toml -j 4`` and ``signoff run
+signoff/bias_core.toml -j 4`` of 2026-12-25 on commit b45d36b. The first
+ended SIGNOFF OPEN with every row met except model_agreement, the second
+SIGNOFF PASS. Its figures are in the datasheet, section 4.
+
+The crossings of the specification's ranges that the corners leave out were
+run once, outside CI, on the cells, layout and benches of commit b45d36b,
+with the core and start-up extracted from their layout, by ``make crossings
+JOBS=7`` (benches/crossings.toml) for every bench but pushing. A sampled row
+runs at the first crossing alone in that command, so the mismatch row was
+run again at all six crossings by ``signoff sim benches/crossings.toml
+mismatch`` with ``--corner`` naming them, 30 fixed seeds at each. The
+crossings were ff at 85 C with 1.62 V (res low and res high), ss at -20 C
+with 1.98 V (res high and res low), and tt at 1.8 V with low and with high
+passives. Every row held. The vco figure is taken at 27 C, as in the
+function_corners row. The quiescent row is specified at the typical corner
+alone, so its crossing figures are given for information. The pushing bench,
+a stretch row, was not run at the crossings.
+
+The table below gives the worst figure of each row over the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 14 44
+
+   * - Row
+     - Limit
+     - Worst
+     - Crossing
+   * - iout_trimmed
+     - 9.5 to 10.5 uA
+     - 10.17 uA
+     - ss, -20 C, 1.98 V, res low (lowest 9.90 uA)
+   * - supply_change
+     - at most 2 %
+     - 0.017 %
+     - ff, 85 C, 1.62 V, res low, code 8
+   * - supply_sensitivity
+     - at most 10 %/V
+     - 4.28 %/V
+     - ff, 85 C, 1.62 V, res high
+   * - startup
+     - at most 10 us
+     - 6.40 us
+     - ff, 85 C, 1.62 V, res high, 1 us ramp
+   * - compliance
+     - at most 2 %
+     - 0.118 %
+     - ff, 85 C, 1.62 V, res low
+   * - core_stability
+     - at least 45 deg
+     - 68.0 deg
+     - ff, 85 C, 1.62 V, res low
+   * - noise
+     - at most 10 pA/rtHz
+     - 5.17 pA/rtHz
+     - ss, -20 C, 1.98 V, res low
+   * - mismatch
+     - sigma at most 1.5 %
+     - 0.45 %
+     - ss, -20 C, 1.98 V, res high, 30 samples
+   * - quiescent
+     - at most 60 uA
+     - 53.3 uA
+     - ss, -20 C, 1.98 V, res low, code 15
+   * - function_corners
+     - 7.85 to 13.8 uA
+     - 8.37 uA
+     - ff, 27 C, 1.62 V, res high (highest 12.42 uA at ss, 27 C, 1.98 V,
+       res low)
+
+4 Review of the first transistor-level macro
 ============================================
 
 The first transistor-level macro was reviewed with decks of the review's
 own, run with ``signoff sim`` at the corners and crossings. Its saturation
-margin case is kept in section 1. The two cases below asked for figures in
+margin case changed the sizes of the core. The trapezoidal ringing case
+changed how the benches integrate. The last two cases asked for figures in
 the datasheet, not for a change to the design. Each was run once, outside
 CI, from benches/datasheet.toml, a configuration that includes the locked
 corners and declares rows without limits. Both ran with the core and
@@ -143,6 +214,33 @@ the trim DAC and distribution from their schematics.
      - Severity
      - Fix
      - Run and figure
+   * - Saturation margin below the plan's 0.1 V at ss_cold_rlow: 39 mV on
+       the cascode into Y, 69 to 72 mV on the pfet mirror devices
+     - major
+     - M2 of 40/1 in an isolated p-well tied to X, which lowers V(Y) from
+       1.289 to 1.160 V at ss_cold_rlow. Rb of 47 kohm, 0.22 V from VPB to
+       VPC (design notes, section 13).
+     - ``make margins`` on the schematic, codes 0, 8 and 15, least
+       Vds - Vdsat of core, trim DAC and distribution: 106, 108 and 152 mV
+       at ss_cold_rlow, 104, 105 and 107 mV at ff_hot_rhigh. supply bench
+       at tt and ss_cold_rlow: least working supply 1.36 and 1.50 V, held
+       to 1.52 V by the project's row supply_headroom. These are
+       ``signoff sim`` runs on the changed schematic cells, before the core
+       was drawn.
+   * - Trapezoidal integration rings falsely on a stepped output: an ideal
+       source stepping IOUT0 with 1 ns edges made the current alternate by
+       about 1.8% between time points.
+     - minor
+     - Every transient bench with a fast edge on an ideal source uses gear.
+       The benches of the sign-off have none (their supply ramps are 1 us
+       or 1 ms and the VCO edges are made inside the rings), so each was
+       checked once with gear, and its deck says so.
+     - ``signoff sim signoff/dapple_bias.toml BENCH --corner tt`` with
+       method=gear against the default, on the schematic cells before the
+       core was drawn: startup 4.846 against 4.858 us, quiescent 39.635
+       against 39.636 uA, vco 32.636 against 32.638 MHz, pushing 0.0104
+       against 0.0103. The code-step deck below, which has 1 ns edges,
+       runs with gear.
    * - A trim code change disturbs the core through VPC: the switch gates'
        charge lands on a core node, and the outputs fall before they move
        to the new current.
@@ -171,62 +269,52 @@ the trim DAC and distribution from their schematics.
        ss_cold_rlow, code 15, the peak is 4.43 %/V at 2.67 MHz. Every value
        of the sweep stays below 5 %/V.
 
-4 Runs
-======
+5 Review of the plan for the drawn core
+=======================================
 
-The figures above come from ``signoff run signoff/dapple_bias.toml -j 8``
-of 2026-12-25, on the cells and benches of the commit that added this
-section (schematic netlists, all five corners, mismatch with 30 fixed seeds).
-That run ended SIGNOFF OPEN, with every row met except model_agreement,
-which has no model yet and stands in the pending list.
-
-The crossings of the specification's ranges that the corners leave out were
-run once, outside CI, by ``make crossings`` (benches/crossings.toml), with
-the supply, trim, psrr, startup (1 us ramp), compliance and loop benches, on
-the same cells. The crossings were ff at
-85 C with 1.62 V (res low and res high), ss at -20 C with 1.98 V (res high
-and res low), and tt at 1.8 V with low and with high passives. Every row
-held. The worst figures were a start-up of 6.30 us (ff, 85 C, 1.62 V, res
-high), a sensitivity of 3.96 %/V at the same crossing, a trimmed output of
-10.14 uA (ss, -20 C, 1.98 V, res low) and a phase margin of 66.6 degrees
-(ff, 85 C, 1.62 V, res low).
-
-The noise, mismatch, quiescent and vco benches were run later at the same six
-crossings, one bench at a time, on the cells and benches of the commit that
-added this paragraph, by
-``signoff sim benches/crossings.toml BENCH -j 2 --out build/crossings-BENCH``.
-The mismatch run added ``--corner`` with all six crossings, because a sampled
-row is otherwise run at the first corner alone, and took 30 fixed seeds at
-each crossing. The vco figure is taken at 27 C, as in the function_corners
-row. The quiescent row is specified at the typical corner alone, so its
-crossing figures are given for information. Every row held. The pushing
-bench, a stretch row, was not run at the crossings.
-
-The table below gives the worst figure of each of these rows over the
-crossings.
+The plan for the drawn core and the model was read against the sign-off
+manual and source before the core was drawn. The table gives the three cases
+that bear on the drawn core. The model's cases wait for the model.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 20 14 44
+   :widths: 22 8 30 40
 
-   * - Row
-     - Limit
-     - Worst
-     - Crossing
-   * - noise
-     - at most 10 pA/rtHz
-     - 5.14 pA/rtHz
-     - ss, -20 C, 1.98 V, res low
-   * - mismatch
-     - sigma at most 1.5 %
-     - 0.41 %
-     - ss, -20 C, 1.98 V, res high, 30 samples
-   * - quiescent
-     - at most 60 uA
-     - 53.1 uA
-     - ss, -20 C, 1.98 V, res low, code 15
-   * - function_corners
-     - 7.85 to 13.8 uA
-     - 8.39 uA
-     - ff, 27 C, 1.62 V, res high (highest 12.37 uA at ss, 27 C, 1.98 V,
-       res low)
+   * - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - Benches named devices inside cells that are now extracted: the
+       start-up bench read the release current from a device of the
+       start-up, and the loop bench found M2's source in one terminal
+       position, while Magic writes drain and source in either order.
+     - critical
+     - The start-up bench wires the four cells itself, with 0 V ammeters
+       in the kick, seed and drain lines. The loop break takes M2 and the
+       follower by gate net and either channel terminal, counts the fingers
+       that it moved, and stops when any finger is left. pytest cases hold
+       a schematic netlist, a Magic netlist and one that must be refused.
+     - The run of section 3 on the extracted core: the loop bench broke
+       4 fingers of M2 and 1 of the follower at every corner, and the
+       release current stayed at 16 pA at most against 10 nA. No bench
+       reads a device vector, which a test of every deck checks.
+   * - The core_startup deck lacked the undrawn cells, so a configuration
+       that lists only the core and start-up could not simulate the top.
+     - critical
+     - Every deck includes all four leaf files and the top. signoff drops
+       a deck's own copy of a listed cell.
+     - core_startup in ``signoff run signoff/bias_core.toml``, run of
+       section 3: met at every corner, 6.43 us at worst (ff_hot_rhigh,
+       1 us ramp, 85 C).
+   * - A schematic fault in a drawn cell is never simulated, because the
+       sign-off simulates the drawn cell's extraction.
+     - major
+     - The circuit fault goes into bias_distribution, which stays
+       schematic: output 3's bottom mirror device drawn at l=7 instead of
+       l=8. The layout fault goes into the layout script: one finger of
+       the pfet mirror into Y drawn on the leg into D.
+     - ``signoff run signoff/dapple_bias.toml --only faults -j 2`` on commit
+       8005025: iout_trimmed failed at all five corners, output 3 at
+       11.0 uA at ss_cold_rlow. The faults item of ``signoff run
+       signoff/bias_core.toml`` on commit b45d36b: LVS failed on the
+       faulted layout.
