@@ -74,7 +74,8 @@ class Sheet:
                 self.box(cut, x, y, x + size, y + size)
 
     def via(self, x1, y1, x2, y2, bottom, top):
-        """Vias over a rectangle from one metal up to another, each layer covering it."""
+        """One cut a level at the rectangle's centre, from one metal up to
+        another, with pads that cover the rectangle."""
         names = [layer for layer, _, _ in STACK] + ["met4"]
         for lower, cut, upper in STACK[names.index(bottom):names.index(top)]:
             size, _ = CUTS[cut]
@@ -88,12 +89,6 @@ class Sheet:
             self.box(lower, cx - width / 2, cy - height / 2, cx + width / 2, cy + height / 2)
             self.box(upper, cx - width / 2, cy - height / 2, cx + width / 2, cy + height / 2)
             self.cuts(cut, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
-
-    def wire(self, layer, points, width):
-        """Manhattan path of boxes with square ends."""
-        half = width / 2
-        for (xa, ya), (xb, yb) in zip(points, points[1:]):
-            self.box(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
 
 
 # ---------------------------------------------------------------
