@@ -357,8 +357,12 @@ below 0.4 V takes the output cascode out of saturation.
 6 Area
 ======
 
-The core and the start-up are drawn. The trim DAC and the distribution are
-not drawn yet. The areas below are the bounding boxes of the drawn cells.
+The core and the start-up are drawn, and their areas below are the bounding
+boxes of the drawn cells. The trim DAC and the distribution are not drawn
+yet, so their areas are estimates. The distribution is set by its two MIM
+capacitors (10 pF and 2 pF) with its devices under them, as in the core. The
+trim DAC holds 36 pfet fingers of about 10 um and eight small switches in
+two rows beside a spine channel.
 
 .. list-table::
    :header-rows: 1
@@ -373,6 +377,16 @@ not drawn yet. The areas below are the bounding boxes of the drawn cells.
    * - bias_startup
      - 1347 um2
      - five transistors and a 10 x 10 um MIM capacitor
+   * - bias_distribution (estimate)
+     - about 7,500 um2
+     - 71 x 71 um and 32 x 32 um MIM capacitors over ten nfets and the
+       filter resistor
+   * - bias_trim (estimate)
+     - about 3,500 um2
+     - pfet legs in two rows, switches and spines
+   * - macro (estimate)
+     - about 22,000 um2
+     - the four blocks and their wiring
 
 In bias_core the devices stand in bands under the two MIM capacitors (9.8 pF
 on Y, 7.2 pF on D), whose area sets the size of the cell. The pfet mirror
