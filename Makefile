@@ -6,7 +6,7 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/dapple_bias.toml
 JOBS    ?= $(shell nproc)
-BENCHES := trim supply psrr startup noise mismatch quiescent vco compliance loop pushing
+BENCHES := trim supply psrr startup noise mismatch quiescent vco compliance loop model pushing
 
 .PHONY: setup typical test pytest signoff layout plots lock crossings margins datasheet-runs clean
 

@@ -62,7 +62,7 @@ def test_deck_includes_every_leaf_and_the_top(deck):
         assert f"cells/{cell}.sp" in found
 
 
-@pytest.mark.parametrize("deck", DECKS + ["benches/loop.py"])
+@pytest.mark.parametrize("deck", DECKS + ["benches/loop.py", "benches/model.py", "model/blocks.py"])
 def test_deck_reads_no_device_vector(deck):
     text = (ROOT / deck).read_text()
     assert "@" not in text
