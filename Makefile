@@ -8,7 +8,7 @@ CONFIG  := signoff/dapple_bias.toml
 JOBS    ?= $(shell nproc)
 BENCHES := trim supply psrr startup noise mismatch quiescent vco compliance loop pushing
 
-.PHONY: setup typical test pytest signoff layout plots lock crossings margins datasheet-runs clean
+.PHONY: setup typical test pytest signoff layout plots lock crossings margins datasheet-runs drift clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -69,3 +69,12 @@ datasheet-runs: layout
 	signoff sim benches/datasheet.toml code_step --corner tt,ff_hot -j 2 --out build/code_step
 	signoff sim benches/datasheet.toml psrr_sweep -j 2 --out build/psrr_sweep
 	$(PYTHON) doc/plots/make_plots.py psrr_sweep
+
+# once, outside CI: output current over temperature at the 27 C code, the
+# record written whatever the run's verdict
+drift: layout
+	@mkdir -p build && rm -rf build/drift
+	@signoff sim benches/drift.toml drift --corner tt,ss_cold,ff_hot -j 2 --out build/drift \
+	  > build/drift.log 2>&1; status=$$?; \
+	grep '^drift ' build/drift.log; \
+	$(PYTHON) doc/plots/make_plots.py drift || status=1; exit $$status

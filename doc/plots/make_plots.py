@@ -3,7 +3,10 @@
 # ---------------------------------------------------------------
 import argparse
 import datetime
+import re
+import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -13,10 +16,21 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from measure.drift import COLD, HOT, ROOM, TABLE_TEMPERATURES, at, read_sweep, summary  # noqa: E402
+from measure.table import MeasureError  # noqa: E402
+from measure.trim_choice import choose  # noqa: E402
+
 RUN = ROOT / "build" / "signoff" / "dapple_bias" / "spec"
 SWEEP_RUN = ROOT / "build" / "psrr_sweep" / "spec" / "psrr_sweep"
 OUT = Path(__file__).resolve().parent
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_rlow", "ff_hot_rhigh"]
+DRIFT_RUN = ROOT / "build" / "drift" / "spec"
+DRIFT_CORNERS = ["tt", "ss_cold", "ff_hot"]
+DRIFT_COMMAND = "signoff sim benches/drift.toml drift --corner tt,ss_cold,ff_hot -j 2 --out build/drift"
+RECORDS = ROOT / "doc" / "records.rst"
+LIMITS = ROOT / "signoff" / "dapple_bias.limits.toml"
 
 
 def table(path, make="signoff"):
@@ -97,16 +111,192 @@ def psrr_sweep(note):
     figure.savefig(OUT / "psrr_sweep.png")
 
 
+# ---------------------------------------------------------------
+# Drift record
+# ---------------------------------------------------------------
+
+class Sweep:
+    """One corner's drift run, or the reason it gave no figures."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.failure = None
+        folder = DRIFT_RUN / "drift" / corner
+        try:
+            self.code, _ = choose(folder / "trim.dat", 10.0)
+            self.temperatures, self.currents = read_sweep(folder / "drift.dat")
+            self.figures = summary(self.temperatures, self.currents)
+        except MeasureError as error:
+            log = folder / "command.log"
+            reported = [line for line in log.read_text().splitlines() if "error:" in line] if log.is_file() else []
+            self.failure = "; ".join([str(error)] + reported).replace(f"{ROOT}/", "")
+
+    def mean(self):
+        return self.currents.mean(axis=1)
+
+    def spread_na(self):
+        return 1e3 * (self.currents.max(axis=1) - self.currents.min(axis=1))
+
+
+def corner_words(corner):
+    limits = tomllib.loads(LIMITS.read_text())
+    found = next(entry for entry in limits["corner"] if entry["name"] == corner)
+    return found["process"], f"{found['vdd']:.2f}", found.get("res", "typical")
+
+
+def list_table(widths, header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {cell}" for cell in row[1:])
+    return lines
+
+
+# Columns that each corner adds to the temperature table: heading, width, and
+# cell text from the sweep and a row index. A column from another source, such
+# as a model, is one more entry.
+CORNER_COLUMNS = [
+    ("{corner}: IOUT (uA)", 12, lambda sweep, row: f"{sweep.mean()[row]:.3f}"),
+    ("{corner}: spread (nA)", 10, lambda sweep, row: f"{sweep.spread_na()[row]:.3f}"),
+]
+
+
+def summary_section(sweeps):
+    header = ["Corner", "Process", "VDD (V)", "Passives", "Code", f"IOUT at {COLD} C (uA)",
+              f"IOUT at {ROOM} C (uA)", f"IOUT at {HOT} C (uA)", "Drift (%)", "Drift (ppm/C)"]
+    rows = []
+    for sweep in sweeps:
+        words = list(corner_words(sweep.corner))
+        if sweep.failure:
+            rows.append([sweep.corner] + words + ["failed"] * 6)
+            continue
+        mean = sweep.mean()
+        rows.append([sweep.corner] + words + [
+            str(sweep.code),
+            f"{at(sweep.temperatures, mean, COLD):.3f}",
+            f"{sweep.figures['iout_ua']:.3f}",
+            f"{at(sweep.temperatures, mean, HOT):.3f}",
+            f"{sweep.figures['drift_pct']:.2f}",
+            f"{sweep.figures['drift_ppm_c']:.0f}",
+        ])
+    return list_table([10, 8, 8, 9, 7, 10, 10, 10, 9, 10], header, rows)
+
+
+def temperature_section(sweeps):
+    header, widths = ["Temperature (C)"], [10]
+    for sweep in sweeps:
+        for heading, width, _ in CORNER_COLUMNS:
+            header.append(heading.format(corner=sweep.corner))
+            widths.append(width)
+
+    rows = []
+    for temperature in TABLE_TEMPERATURES:
+        row = [f"{temperature:g}"]
+        for sweep in sweeps:
+            if sweep.failure:
+                row += ["failed"] * len(CORNER_COLUMNS)
+                continue
+            index = int(np.flatnonzero(np.isclose(sweep.temperatures, temperature))[0])
+            row += [cell(sweep, index) for _, _, cell in CORNER_COLUMNS]
+        rows.append(row)
+    return list_table(widths, header, rows)
+
+
+def commit_words():
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    commit = git("rev-parse", "--short", "HEAD").strip()
+    written = {RECORDS.relative_to(ROOT).as_posix(), (OUT / "drift.png").relative_to(ROOT).as_posix()}
+    changed = [line[3:] for line in git("status", "--porcelain").splitlines() if line[3:] not in written]
+    return f"commit {commit}" + (" with local changes" if changed else "")
+
+
+def drift_text(sweeps, made):
+    measured = [sweep for sweep in sweeps if not sweep.failure]
+    lines = [
+        f"These figures come from ``{DRIFT_COMMAND}`` of {made} on {commit_words()},",
+        "with the core and start-up simulated from their drawn layout. The chosen code and the drift",
+        "at each corner are given below.",
+        "",
+    ]
+    lines += summary_section(sweeps)
+    lines.append("")
+    for sweep in sweeps:
+        if sweep.failure:
+            lines += [f"The run at {sweep.corner} failed: {sweep.failure}.", ""]
+    if measured:
+        falling = all(sweep.figures["monotonic"] and sweep.figures["drift_pct"] < 0 for sweep in measured)
+        shape = "falls steadily" if falling else "does not fall steadily"
+        spread = max(sweep.spread_na().max() for sweep in measured)
+        agreement = "agree to the last digit given" if spread < 5e-4 else f"differ by at most {spread:.3f} nA"
+        lines += [
+            f"At every corner measured the current {shape} from {COLD} to {HOT} C. The four outputs",
+            f"{agreement}, since the run has no mismatch.",
+            "",
+        ]
+    lines += ["The mean of the four outputs and their spread at each corner's code are listed below.", ""]
+    lines += temperature_section(sweeps)
+    lines += ["", ".. image:: plots/drift.png"]
+    return lines
+
+
+def drift_plot(sweeps, source):
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for sweep in sweeps:
+        if sweep.failure:
+            continue
+        axes.plot(sweep.temperatures, sweep.mean(), label=f"{sweep.corner}, code {sweep.code}, transistors")
+    axes.axhspan(9.5, 10.5, color="0.85", label="trimmed window at 27 C")
+    axes.set_xlim(COLD, HOT)
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("IOUT, mean of four (uA)")
+    axes.set_title("Output current against temperature, code chosen at 27 C", fontsize=10)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.text(0.01, 0.01, source, fontsize=6, color="0.4")
+    figure.tight_layout()
+    figure.savefig(OUT / "drift.png")
+
+
+def drift_record():
+    values = DRIFT_RUN / "values.csv"
+    if not values.is_file():
+        sys.exit(f"make_plots: {values} is missing; run 'make drift' first")
+    made = datetime.date.fromtimestamp(values.stat().st_mtime)
+    sweeps = [Sweep(corner) for corner in DRIFT_CORNERS]
+
+    # the record between its two markers in the records document
+    text = RECORDS.read_text()
+    begin = ".. drift record begins, written by doc/plots/make_plots.py drift\n"
+    end = ".. drift record ends\n"
+    pattern = re.escape(begin) + ".*?" + re.escape(end)
+    if len(re.findall(pattern, text, re.DOTALL)) != 1:
+        sys.exit(f"make_plots: {RECORDS} must hold the drift record markers once")
+    body = begin + "\n" + "\n".join(drift_text(sweeps, made)) + "\n\n" + end
+    RECORDS.write_text(re.sub(pattern, lambda _: body, text, flags=re.DOTALL))
+
+    drift_plot(sweeps, f"{DRIFT_COMMAND} of {made}, drawn core and start-up")
+    for sweep in sweeps:
+        if sweep.failure:
+            print(f"{sweep.corner}: failed: {sweep.failure}")
+        else:
+            print(f"{sweep.corner}: code {sweep.code}, drift {sweep.figures['drift_pct']:.2f} %, "
+                  f"{sweep.figures['drift_ppm_c']:.0f} ppm/C")
+    return 1 if any(sweep.failure for sweep in sweeps) else 0
+
+
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(prog="make_plots.py")
-    parser.add_argument("plots", nargs="?", choices=["signoff", "psrr_sweep"], default="signoff",
-                        help="curves of the sign-off run (default), or of the ripple sweep")
+    parser.add_argument("plots", nargs="?", choices=["signoff", "psrr_sweep", "drift"], default="signoff",
+                        help="curves of the sign-off run (default), of the ripple sweep, or the drift record")
     parser.add_argument("--note", help="added to the run named on each plot")
     args = parser.parse_args()
 
     if args.plots == "psrr_sweep":
         psrr_sweep(args.note)
         sys.exit(0)
+    if args.plots == "drift":
+        sys.exit(drift_record())
 
     label = "signoff run signoff/dapple_bias.toml, drawn core and start-up"
     if args.note:
