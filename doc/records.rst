@@ -42,7 +42,7 @@ writes section 2.2 and its plot from the run's tables.
 
 .. drift record begins, written by doc/plots/make_plots.py drift
 
-These figures come from ``signoff sim benches/drift.toml drift --corner tt,ss_cold,ff_hot -j 2 --out build/drift`` of 2026-12-25 on commit 1be044d with local changes,
+These figures come from ``signoff sim benches/drift.toml drift --corner tt,ss_cold,ff_hot -j 2 --out build/drift`` of 2026-12-25 on commit 6fb7c7d,
 with the core and start-up simulated from their drawn layout. The chosen code and the drift
 at each corner are given below.
 
