@@ -8,7 +8,7 @@ CONFIG  := signoff/dapple_bias.toml
 JOBS    ?= $(shell nproc)
 BENCHES := trim supply psrr startup noise mismatch quiescent vco compliance loop model pushing
 
-.PHONY: setup typical test pytest signoff layout plots lock crossings margins datasheet-runs clean
+.PHONY: setup typical test pytest signoff layout plots lock crossings margins datasheet-runs budget clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -69,3 +69,15 @@ datasheet-runs: layout
 	signoff sim benches/datasheet.toml code_step --corner tt,ff_hot -j 2 --out build/code_step
 	signoff sim benches/datasheet.toml psrr_sweep -j 2 --out build/psrr_sweep
 	$(PYTHON) doc/plots/make_plots.py psrr_sweep
+
+# once, outside CI: the model's signed error budget beside the transistor figures, at 27 C
+budget: layout
+	@mkdir -p build
+	@status=0; \
+	signoff sim $(CONFIG) model supply compliance mismatch --at temp=27 -j 2 \
+	  --out build/budget > build/budget.log 2>&1 || status=1; \
+	signoff sim benches/budget.toml budget_devices --schematic --at temp=27 -j 2 \
+	  --out build/budget_devices > build/budget_devices.log 2>&1 || status=1; \
+	grep -h '^row ' build/budget.log build/budget_devices.log; \
+	$(PYTHON) -m model.budget build/budget build/budget_devices || status=1; \
+	exit $$status
