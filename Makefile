@@ -70,11 +70,11 @@ datasheet-runs: layout
 	signoff sim benches/datasheet.toml psrr_sweep -j 2 --out build/psrr_sweep
 	$(PYTHON) doc/plots/make_plots.py psrr_sweep
 
-# once, outside CI: output current over temperature at the 27 C code, the
-# record written whatever the run's verdict
+# once, outside CI: output current over temperature at the 27 C code, with
+# the model beside it, the record written whatever the run's verdict
 drift: layout
 	@mkdir -p build && rm -rf build/drift
-	@signoff sim benches/drift.toml drift --corner tt,ss_cold,ff_hot -j 2 --out build/drift \
+	@signoff sim benches/drift.toml drift drift_model --corner tt,ss_cold,ff_hot -j 2 --out build/drift \
 	  > build/drift.log 2>&1; status=$$?; \
-	grep '^drift ' build/drift.log; \
+	grep '^drift' build/drift.log; \
 	$(PYTHON) doc/plots/make_plots.py drift || status=1; exit $$status

@@ -31,9 +31,20 @@ corner's own temperature must agree with the sweep there within 0.01%, or
 the run fails. This shows that the sweep moves the devices and resistors as
 the corner's temperature does.
 
+The error model described in dapple-bias architecture, section 7, runs beside
+the transistors at each corner and at -20, -5, 27, 55 and 85 C. At each of these
+temperatures the model takes every parameter from its own block runs at that
+corner and that temperature, so no parameter is carried from another
+temperature. Its mean output at the code that the transistors' search chose
+at 27 C, with the outputs at 0.9 V and the corner's supply, is set beside the
+transistors' mean from the sweep. The difference is the model's current over
+the transistors' less one, in percent.
+
 The drift is the mean output current at 85 C less that at -20 C, divided by
 the mean at 27 C. Divided again by the 105 C range it gives the drift per
-degree in ppm/C. The spread is the largest less the smallest of the four
+degree in ppm/C. The drift percent of the transistors and that of the model
+are each referred to their own mean output current at 27 C at the corner's
+chosen code. The spread is the largest less the smallest of the four
 outputs at one temperature. The run is started by ``make drift``, which also
 writes section 2.2 and its plot from the run's tables.
 

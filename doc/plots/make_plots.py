@@ -18,7 +18,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from measure.drift import COLD, HOT, ROOM, TABLE_TEMPERATURES, at, read_sweep, summary  # noqa: E402
+from measure.drift import (COLD, HOT, MODEL_TABLE, MODEL_TEMPERATURES, ROOM, TABLE_TEMPERATURES, at,  # noqa: E402
+                           compare_model, read_model_table, read_sweep, summary)
 from measure.table import MeasureError  # noqa: E402
 from measure.trim_choice import choose  # noqa: E402
 
@@ -28,7 +29,7 @@ OUT = Path(__file__).resolve().parent
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_rlow", "ff_hot_rhigh"]
 DRIFT_RUN = ROOT / "build" / "drift" / "spec"
 DRIFT_CORNERS = ["tt", "ss_cold", "ff_hot"]
-DRIFT_COMMAND = "signoff sim benches/drift.toml drift --corner tt,ss_cold,ff_hot -j 2 --out build/drift"
+DRIFT_COMMAND = "signoff sim benches/drift.toml drift drift_model --corner tt,ss_cold,ff_hot -j 2 --out build/drift"
 RECORDS = ROOT / "doc" / "records.rst"
 LIMITS = ROOT / "signoff" / "dapple_bias.limits.toml"
 
@@ -115,21 +116,46 @@ def psrr_sweep(note):
 # Drift record
 # ---------------------------------------------------------------
 
+def run_failure(error, folder):
+    log = folder / "command.log"
+    reported = [line for line in log.read_text().splitlines() if "error:" in line] if log.is_file() else []
+    return "; ".join([str(error)] + reported).replace(f"{ROOT}/", "")
+
+
 class Sweep:
-    """One corner's drift run, or the reason it gave no figures."""
+    """One corner's drift run and its model runs, or the reason either gave no figures."""
 
     def __init__(self, corner):
         self.corner = corner
         self.failure = None
+        self.model_failure = None
         folder = DRIFT_RUN / "drift" / corner
         try:
             self.code, _ = choose(folder / "trim.dat", 10.0)
             self.temperatures, self.currents = read_sweep(folder / "drift.dat")
             self.figures = summary(self.temperatures, self.currents)
         except MeasureError as error:
-            log = folder / "command.log"
-            reported = [line for line in log.read_text().splitlines() if "error:" in line] if log.is_file() else []
-            self.failure = "; ".join([str(error)] + reported).replace(f"{ROOT}/", "")
+            self.failure = run_failure(error, folder)
+            self.model_failure = "the transistors' run failed"
+            return
+
+        # the model at the transistors' code, one run a temperature
+        temperatures, means = [], []
+        for temperature in MODEL_TEMPERATURES:
+            folder = DRIFT_RUN / "drift_model" / f"{corner}_temp_{temperature:g}"
+            try:
+                found, mean = read_model_table(folder / MODEL_TABLE, self.code)
+                if found != temperature:
+                    raise MeasureError(f"{folder / MODEL_TABLE}: run at {found:g} C, not {temperature:g} C")
+            except MeasureError as error:
+                self.model_failure = run_failure(error, folder)
+                return
+            temperatures.append(found)
+            means.append(mean)
+        try:
+            self.model = compare_model(self.temperatures, self.mean(), temperatures, means)
+        except MeasureError as error:
+            self.model_failure = str(error)
 
     def mean(self):
         return self.currents.mean(axis=1)
@@ -163,14 +189,17 @@ CORNER_COLUMNS = [
 
 def summary_section(sweeps):
     header = ["Corner", "Process", "VDD (V)", "Passives", "Code", f"IOUT at {COLD} C (uA)",
-              f"IOUT at {ROOM} C (uA)", f"IOUT at {HOT} C (uA)", "Drift (%)", "Drift (ppm/C)"]
+              f"IOUT at {ROOM} C (uA)", f"IOUT at {HOT} C (uA)", "Drift (%)", "Drift (ppm/C)",
+              "Model drift (%)", "Model drift (ppm/C)"]
     rows = []
     for sweep in sweeps:
         words = list(corner_words(sweep.corner))
         if sweep.failure:
-            rows.append([sweep.corner] + words + ["failed"] * 6)
+            rows.append([sweep.corner] + words + ["failed"] * 8)
             continue
         mean = sweep.mean()
+        model = ["failed"] * 2 if sweep.model_failure else [
+            f"{sweep.model['drift_pct']:.2f}", f"{sweep.model['drift_ppm_c']:.0f}"]
         rows.append([sweep.corner] + words + [
             str(sweep.code),
             f"{at(sweep.temperatures, mean, COLD):.3f}",
@@ -178,8 +207,8 @@ def summary_section(sweeps):
             f"{at(sweep.temperatures, mean, HOT):.3f}",
             f"{sweep.figures['drift_pct']:.2f}",
             f"{sweep.figures['drift_ppm_c']:.0f}",
-        ])
-    return list_table([10, 8, 8, 9, 7, 10, 10, 10, 9, 10], header, rows)
+        ] + model)
+    return list_table([9, 7, 7, 8, 6, 9, 9, 9, 8, 8, 8, 8], header, rows)
 
 
 def temperature_section(sweeps):
@@ -202,6 +231,31 @@ def temperature_section(sweeps):
     return list_table(widths, header, rows)
 
 
+def signed(value):
+    text = f"{value:+.4f}"
+    return "0.0000" if float(text) == 0 else text
+
+
+def model_section(sweeps):
+    header, widths = ["Temperature (C)"], [10]
+    for sweep in sweeps:
+        header += [f"{sweep.corner}: transistors (uA)", f"{sweep.corner}: model (uA)",
+                   f"{sweep.corner}: difference (%)"]
+        widths += [11, 10, 11]
+
+    rows = []
+    for index, temperature in enumerate(MODEL_TEMPERATURES):
+        row = [f"{temperature:g}"]
+        for sweep in sweeps:
+            if sweep.model_failure:
+                row += ["failed"] * 3
+                continue
+            row += [f"{sweep.model['transistors_ua'][index]:.3f}", f"{sweep.model['model_ua'][index]:.3f}",
+                    signed(sweep.model['difference_pct'][index])]
+        rows.append(row)
+    return list_table(widths, header, rows)
+
+
 def commit_words():
     def git(*args):
         return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout
@@ -216,7 +270,7 @@ def drift_text(sweeps, made):
     lines = [
         f"These figures come from ``{DRIFT_COMMAND}`` of {made} on {commit_words()},",
         "with the core and start-up simulated from their drawn layout. The chosen code and the drift",
-        "at each corner are given below.",
+        "at each corner, of the transistors and of the model, are given below.",
         "",
     ]
     lines += summary_section(sweeps)
@@ -236,25 +290,56 @@ def drift_text(sweeps, made):
         ]
     lines += ["The mean of the four outputs and their spread at each corner's code are listed below.", ""]
     lines += temperature_section(sweeps)
-    lines += ["", ".. image:: plots/drift.png"]
+    lines += ["", "The model's mean output at each corner's code is compared with the transistors' below. The",
+              "difference is the model's current over the transistors' less one.", ""]
+    lines += model_section(sweeps)
+    lines.append("")
+    for sweep in sweeps:
+        if sweep.model_failure and not sweep.failure:
+            lines += [f"The model at {sweep.corner} failed: {sweep.model_failure}.", ""]
+    modelled = [sweep for sweep in sweeps if not sweep.model_failure]
+    if modelled:
+        worst = max(modelled, key=lambda sweep: np.max(np.abs(sweep.model["difference_pct"])))
+        index = int(np.argmax(np.abs(worst.model["difference_pct"])))
+        lines += [
+            f"The largest difference is {signed(worst.model['difference_pct'][index])}% at {worst.corner}, "
+            f"{worst.model['temperatures'][index]:g} C.",
+            "",
+        ]
+    lines.append(".. image:: plots/drift.png")
     return lines
 
 
 def drift_plot(sweeps, source):
-    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
-    for sweep in sweeps:
+    figure, (axes, below) = plt.subplots(2, 1, figsize=(5.6, 5.6), dpi=100, sharex=True,
+                                         gridspec_kw={"height_ratios": [2.2, 1]})
+    for number, sweep in enumerate(sweeps):
         if sweep.failure:
             continue
-        axes.plot(sweep.temperatures, sweep.mean(), label=f"{sweep.corner}, code {sweep.code}, transistors")
+        colour = f"C{number}"
+        axes.plot(sweep.temperatures, sweep.mean(), color=colour,
+                  label=f"{sweep.corner}, code {sweep.code}, transistors, {sweep.figures['drift_pct']:.2f}%")
+        if sweep.model_failure:
+            continue
+        model = sweep.model
+        axes.plot(model["temperatures"], model["model_ua"], "o", color=colour, markersize=4, fillstyle="none",
+                  label=f"{sweep.corner}, model, {model['drift_pct']:.2f}%")
+        below.plot(model["temperatures"], model["difference_pct"], "o-", color=colour, markersize=4,
+                   label=sweep.corner)
     axes.axhspan(9.5, 10.5, color="0.85", label="trimmed window at 27 C")
-    axes.set_xlim(COLD, HOT)
-    axes.set_xlabel("temperature (C)")
+    axes.set_xlim(COLD - 5, HOT + 5)
     axes.set_ylabel("IOUT, mean of four (uA)")
-    axes.set_title("Output current against temperature, code chosen at 27 C", fontsize=10)
-    axes.legend(fontsize=7)
+    axes.set_title("Output current against temperature, code chosen at 27 C;\n"
+                   f"drift from {COLD} to {HOT} C over the 27 C current", fontsize=9)
+    axes.legend(fontsize=6)
     axes.grid(alpha=0.3)
-    figure.text(0.01, 0.01, source, fontsize=6, color="0.4")
-    figure.tight_layout()
+    below.axhline(0, color="0.5", linewidth=0.8)
+    below.set_xlabel("temperature (C)")
+    below.set_ylabel("model less\ntransistors (%)")
+    below.legend(fontsize=6)
+    below.grid(alpha=0.3)
+    figure.text(0.01, 0.005, source, fontsize=5.5, color="0.4")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(OUT / "drift.png")
 
 
@@ -282,7 +367,14 @@ def drift_record():
         else:
             print(f"{sweep.corner}: code {sweep.code}, drift {sweep.figures['drift_pct']:.2f} %, "
                   f"{sweep.figures['drift_ppm_c']:.0f} ppm/C")
-    return 1 if any(sweep.failure for sweep in sweeps) else 0
+        if sweep.model_failure:
+            print(f"{sweep.corner}: model failed: {sweep.model_failure}")
+        else:
+            differences = ", ".join(f"{t:g} C {signed(d)} %" for t, d in zip(sweep.model["temperatures"],
+                                                                         sweep.model["difference_pct"]))
+            print(f"{sweep.corner}: model drift {sweep.model['drift_pct']:.2f} %, "
+                  f"{sweep.model['drift_ppm_c']:.0f} ppm/C; model less transistors {differences}")
+    return 1 if any(sweep.failure or sweep.model_failure for sweep in sweeps) else 0
 
 
 if __name__ == "__main__":
