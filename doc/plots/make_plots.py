@@ -360,7 +360,7 @@ def drift_record():
     body = begin + "\n" + "\n".join(drift_text(sweeps, made)) + "\n\n" + end
     RECORDS.write_text(re.sub(pattern, lambda _: body, text, flags=re.DOTALL))
 
-    drift_plot(sweeps, f"{DRIFT_COMMAND} of {made}, drawn core and start-up")
+    drift_plot(sweeps, f"{DRIFT_COMMAND} of {made} on {commit_words()}, drawn core and start-up")
     for sweep in sweeps:
         if sweep.failure:
             print(f"{sweep.corner}: failed: {sweep.failure}")
