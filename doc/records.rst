@@ -53,13 +53,13 @@ writes section 2.2 and its plot from the run's tables.
 
 .. drift record begins, written by doc/plots/make_plots.py drift
 
-These figures come from ``signoff sim benches/drift.toml drift --corner tt,ss_cold,ff_hot -j 2 --out build/drift`` of 2026-12-25 on commit 6fb7c7d,
+These figures come from ``signoff sim benches/drift.toml drift drift_model --corner tt,ss_cold,ff_hot -j 2 --out build/drift`` of 2026-12-25 on commit fb4618e,
 with the core and start-up simulated from their drawn layout. The chosen code and the drift
-at each corner are given below.
+at each corner, of the transistors and of the model, are given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 8 8 9 7 10 10 10 9 10
+   :widths: 9 7 7 8 6 9 9 9 8 8 8 8
 
    * - Corner
      - Process
@@ -71,6 +71,8 @@ at each corner are given below.
      - IOUT at 85 C (uA)
      - Drift (%)
      - Drift (ppm/C)
+     - Model drift (%)
+     - Model drift (ppm/C)
    * - tt
      - tt
      - 1.80
@@ -79,6 +81,8 @@ at each corner are given below.
      - 10.989
      - 10.042
      - 8.852
+     - -21.28
+     - -2027
      - -21.28
      - -2027
    * - ss_cold
@@ -91,6 +95,8 @@ at each corner are given below.
      - 8.752
      - -20.69
      - -1971
+     - -20.69
+     - -1971
    * - ff_hot
      - ff
      - 1.98
@@ -101,6 +107,8 @@ at each corner are given below.
      - 8.911
      - -20.80
      - -1981
+     - -20.79
+     - -1980
 
 At every corner measured the current falls steadily from -20 to 85 C. The four outputs
 agree to the last digit given, since the run has no mismatch.
@@ -181,6 +189,76 @@ The mean of the four outputs and their spread at each corner's code are listed b
      - 0.000
      - 8.911
      - 0.000
+
+The model's mean output at each corner's code is compared with the transistors' below. The
+difference is the model's current over the transistors' less one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 11 10 11 11 10 11 11 10 11
+
+   * - Temperature (C)
+     - tt: transistors (uA)
+     - tt: model (uA)
+     - tt: difference (%)
+     - ss_cold: transistors (uA)
+     - ss_cold: model (uA)
+     - ss_cold: difference (%)
+     - ff_hot: transistors (uA)
+     - ff_hot: model (uA)
+     - ff_hot: difference (%)
+   * - -20
+     - 10.989
+     - 10.989
+     - -0.0015
+     - 10.800
+     - 10.800
+     - 0.0000
+     - 11.009
+     - 11.008
+     - -0.0015
+   * - -5
+     - 10.688
+     - 10.688
+     - -0.0005
+     - 10.514
+     - 10.515
+     - +0.0003
+     - 10.715
+     - 10.715
+     - -0.0010
+   * - 27
+     - 10.042
+     - 10.042
+     - -0.0002
+     - 9.898
+     - 9.898
+     - -0.0001
+     - 10.083
+     - 10.083
+     - -0.0005
+   * - 55
+     - 9.470
+     - 9.470
+     - 0.0000
+     - 9.349
+     - 9.349
+     - +0.0003
+     - 9.521
+     - 9.521
+     - +0.0002
+   * - 85
+     - 8.852
+     - 8.852
+     - +0.0030
+     - 8.752
+     - 8.752
+     - +0.0010
+     - 8.911
+     - 8.912
+     - +0.0045
+
+The largest difference is +0.0045% at ff_hot, 85 C.
 
 .. image:: plots/drift.png
 
