@@ -8,7 +8,7 @@ CONFIG  := signoff/dapple_bias.toml
 JOBS    ?= $(shell nproc)
 BENCHES := trim supply psrr startup noise mismatch quiescent vco compliance loop model pushing
 
-.PHONY: setup typical test pytest signoff layout plots lock crossings margins datasheet-runs clean
+.PHONY: setup typical test pytest signoff layout plots lock crossings margins datasheet-runs records clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -69,3 +69,15 @@ datasheet-runs: layout
 	signoff sim benches/datasheet.toml code_step --corner tt,ff_hot -j 2 --out build/code_step
 	signoff sim benches/datasheet.toml psrr_sweep -j 2 --out build/psrr_sweep
 	$(PYTHON) doc/plots/make_plots.py psrr_sweep
+
+# once, outside CI: the model's trim linearity and mismatch sample, written to doc/records_model.rst
+RECORDS_MODEL    := signoff sim benches/records.toml records -j 2 --out build/records
+RECORDS_MISMATCH := signoff sim $(CONFIG) mismatch --corner tt -j 2 --out build/records_mismatch
+
+records: layout
+	@rm -rf build/records build/records_mismatch; status=0; \
+	$(RECORDS_MODEL) || status=1; \
+	$(RECORDS_MISMATCH) || status=1; \
+	$(PYTHON) doc/records_model.py --model-command "$(RECORDS_MODEL)" \
+	  --mismatch-command "$(RECORDS_MISMATCH)" || status=1; \
+	exit $$status
