@@ -69,7 +69,7 @@ def read_transistors(run):
         if fields[0] == "mismatch":
             stamp = datetime.datetime.fromtimestamp(values.stat().st_mtime, datetime.timezone.utc)
             return {"value": float(fields[-3]), "where": ",".join(fields[1:-3]).strip('"'),
-                    "netlist": fields[-1], "date": stamp.date().isoformat()}
+                    "date": stamp.date().isoformat()}
     return None
 
 
@@ -88,7 +88,7 @@ def runs_section(records, failed, transistors, model_command, mismatch_command, 
              f"{len(records)} of {len(records) + len(failed)} corners"]]
     if transistors:
         rows.append([f"``{mismatch_command}``", transistors["date"], commit,
-                     f"{transistors['where']}, {transistors['netlist']} netlists"])
+                     transistors["where"]])
     else:
         rows.append([f"``{mismatch_command}``", "none", commit, "no values.csv with the mismatch row"])
     text += list_table([46, 14, 12, 28], ["Command", "Date", "Commit", "Result"], rows) + "\n"
@@ -237,6 +237,10 @@ def mismatch_section(records, transistors):
                      f"{sample['trimmed_outside']} of {sample['samples']}"])
     text += list_table([18, 12, 14, 14, 24, 18], ["Corner", "Codes", "Mean (uA)", "Sigma (%)", "Range (uA)",
                                                   "Outside the range"], rows) + "\n"
+    ends = [row[0] for row in rows if row[1].startswith("0 ") or row[1].endswith(" 15")]
+    if ends:
+        text += paragraph(f"Some samples choose an end code of the trim range at {', '.join(ends)}, so a larger "
+                          "error there could not be trimmed out.")
 
     # transistors
     text += title("3.5 Against the transistors", "-") + "\n"
