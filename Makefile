@@ -8,7 +8,7 @@ CONFIG  := signoff/dapple_bias.toml
 JOBS    ?= $(shell nproc)
 BENCHES := trim supply psrr startup noise mismatch quiescent vco compliance loop model pushing
 
-.PHONY: setup typical test pytest signoff layout plots lock crossings margins datasheet-runs drift budget clean
+.PHONY: setup typical test pytest signoff layout plots lock crossings margins datasheet-runs drift budget records clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -89,4 +89,16 @@ budget: layout
 	  --out build/budget_devices > build/budget_devices.log 2>&1 || status=1; \
 	grep -h '^row ' build/budget.log build/budget_devices.log; \
 	$(PYTHON) -m model.budget build/budget build/budget_devices || status=1; \
+	exit $$status
+
+# once, outside CI: the model's trim linearity and mismatch sample, written to doc/records_model.rst
+RECORDS_MODEL    := signoff sim benches/records.toml records -j 2 --out build/records
+RECORDS_MISMATCH := signoff sim $(CONFIG) mismatch --corner tt -j 2 --out build/records_mismatch
+
+records: layout
+	@rm -rf build/records build/records_mismatch; status=0; \
+	$(RECORDS_MODEL) || status=1; \
+	$(RECORDS_MISMATCH) || status=1; \
+	$(PYTHON) doc/records_model.py --model-command "$(RECORDS_MODEL)" \
+	  --mismatch-command "$(RECORDS_MISMATCH)" || status=1; \
 	exit $$status
