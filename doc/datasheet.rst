@@ -137,82 +137,103 @@ corners are tt, ss_cold (ss, 1.62 V, -20 C, passives high), ff_hot (ff,
 1.98 V, 85 C, passives low), ss_cold_rlow and ff_hot_rhigh (passives
 crossed). The core and start-up are simulated as extracted from their
 layout, with the wiring capacitance that Magic finds, and the trim DAC and
-distribution from their schematics.
+distribution from their schematics. The source column says whether a figure
+comes from the transistors with the extracted core or from the error model.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 20 12 12 22
+   :widths: 30 17 11 11 19 12
 
    * - Parameter
      - Limit
      - Typical
      - Worst
      - Worst at
+     - Source
    * - Output current after trim, 27 C
      - 9.5 to 10.5 uA
      - 10.04
      - 10.17
      - ss_cold_rlow
+     - extracted core
    * - Output current at code 8, 27 C, driving a VCO
      - 7.85 to 13.8 uA
      - 10.04
      - 8.37
      - ff_hot_rhigh (12.41 at ss_cold_rlow)
+     - extracted core
    * - Output change over 1.62 to 1.98 V, codes 0, 8, 15
      - at most 2 %
      - 0.013
      - 0.017
      - ff_hot
+     - extracted core
    * - Supply sensitivity at 1 MHz
      - at most 10 %/V
      - 2.75
      - 3.96
      - ff_hot_rhigh
+     - extracted core
    * - Start-up, 1 us and 1 ms ramps, -20 and 85 C
      - at most 10 us
      - 4.94
      - 6.43
      - ff_hot_rhigh, 1 us, 85 C
+     - extracted core
    * - Output noise at 100 kHz (.noise estimate)
      - at most 10 pA/rtHz
      - 4.54
      - 5.17
      - ss_cold_rlow
+     - extracted core
    * - Output pair mismatch sigma, before trim
      - at most 1.5 %
      - 0.40
      - 0.40
      - tt, 30 seeds
+     - extracted core
    * - Quiescent current, codes 0 and 15
      - at most 60 uA
      - 35.2 and 39.7
      - 39.7
      - tt only
+     - extracted core
    * - Output change from 0.4 V to VDD
      - at most 2 %
      - 0.048
      - 0.118
      - ff_hot
+     - extracted core
    * - Core phase margin, both loops
      - at least 45 deg
      - 74.7 and 77.4
      - 68.8
      - ff_hot, follower loop
+     - extracted core
    * - Least working supply, codes 0, 8 and 15 (own row)
      - at most 1.52 V
      - 1.36
      - 1.50
      - ss_cold_rlow
+     - extracted core
+   * - Model against transistors, worst output
+     - at most 2 %
+     - 0.032
+     - 0.107
+     - ff_hot
+     - model and extracted core
+   * - Model's output current after its own trim search (own row)
+     - 9.5 to 10.5 uA
+     - 10.04
+     - 9.90 and 10.17
+     - ss_cold and ss_cold_rlow
+     - model
    * - VCO pushing against a divider bias (stretch)
      - at most 0.5
      - 0.010
      - 0.058
      - ss_cold_rlow
-
-The output current of the untrimmed macro at tt and code 8 is 10.99 uA at
--20 C, 10.04 uA at 27 C and 8.85 uA at 85 C, a drift of about -19% over the
-range (report figure, from the startup and trim benches of the same run, as
-printed by doc/plots/make_plots.py).
+     - extracted core
 
 4.1 Trim code change while running
 ----------------------------------
@@ -345,6 +366,128 @@ simulated from their drawn layout, and the plot from
 ``doc/plots/make_plots.py psrr_sweep``. They are recorded for this datasheet
 and are not rows of the sign-off.
 
+4.3 Temperature drift
+---------------------
+
+The core follows the threshold of M1, so the output current falls as the
+temperature rises. The table gives the mean output current at the code that
+the trim search chooses at 27 C, from -20 to 85 C at three corners, for the
+transistors (extracted core) and for the error model, whose parameters come
+from block runs at each temperature. The drift is the current at 85 C less
+that at -20 C, over the current at 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 14 14 14 15 15
+
+   * - Corner
+     - Code
+     - -20 C (uA)
+     - 27 C (uA)
+     - 85 C (uA)
+     - Drift, transistors
+     - Drift, model
+   * - tt, 1.8 V
+     - 8
+     - 10.99
+     - 10.04
+     - 8.85
+     - -21.3 % (-2027 ppm/C)
+     - -21.3 %
+   * - ss_cold, 1.62 V
+     - 11
+     - 10.80
+     - 9.90
+     - 8.75
+     - -20.7 % (-1971 ppm/C)
+     - -20.7 %
+   * - ff_hot, 1.98 V
+     - 4
+     - 11.01
+     - 10.08
+     - 8.91
+     - -20.8 % (-1981 ppm/C)
+     - -20.8 %
+
+The model stays within 0.005% of the transistors at every corner and
+temperature. A VCO biased by the macro must therefore cover about 21% of
+current change over temperature, or the trim must be set at the operating
+temperature. The curves are plotted below.
+
+.. image:: plots/drift.png
+
+These figures come from ``make drift`` of 2026-12-25 on commit fb4618e
+(``signoff sim benches/drift.toml drift drift_model --corner
+tt,ss_cold,ff_hot -j 2``), recorded in the dapple-bias records, section 2.
+
+4.4 Error budget
+----------------
+
+The signed error budget carries each cause of error to the trimmed output, in
+percent of 10 uA, at 27 C. Before the trim search the resistor spread
+dominates (-15.3 to +16.4% with the loop factor of about 1.09), followed by
+the threshold of M1 (about 3%) and the mismatch (3 sigma, about 4%). Every
+corner stays inside the trim's reach. After the search only the mismatch of
+the output devices, the output's channel-length modulation, the supply and
+half a trim step remain, as given below against the 5% of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 15 15
+
+   * - Line, % of 10 uA
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_rlow
+     - ff_hot_rhigh
+   * - mismatch, 3 sigma
+     - ±0.73
+     - ±0.77
+     - ±0.69
+     - ±0.66
+     - ±0.79
+   * - channel-length modulation
+     - +0.03
+     - +0.03
+     - +0.04
+     - +0.03
+     - +0.05
+   * - supply
+     - +0.01
+     - +0.01
+     - -0.01
+     - +0.01
+     - -0.03
+   * - trim quantization
+     - +0.42
+     - -1.02
+     - +0.83
+     - +1.71
+     - -1.02
+   * - sum
+     - +1.19
+     - -1.75
+     - +1.54
+     - +2.41
+     - -1.80
+   * - root sum of squares
+     - 0.84
+     - 1.28
+     - 1.08
+     - 1.83
+     - 1.30
+
+The worst sum, +2.41% at ss_cold_rlow, is within the 5% of the
+specification. The model's supply and compliance lines agree with the
+macro's own supply and compliance benches, and its pair mismatch sigma at tt
+(0.399%) with the mismatch bench (0.400%). These figures come from ``make
+budget`` of 2026-12-25, given in full with the method in the dapple-bias
+error budget. A model sample of 2,000 mismatch draws at each corner, in the
+dapple-bias model records, puts every trimmed output within 9.71 to
+10.24 uA, and the trim line is monotonic at every code and temperature, with
+DNL and INL below 0.27 LSB.
+
 5 Loads
 =======
 
@@ -411,30 +554,46 @@ The picture is drawn from build/gds by ``doc/plots/layout_plot.py``
 
 Every row of section 4 is a row of ``signoff run signoff/dapple_bias.toml``,
 run at all five corners, with 30 fixed mismatch seeds for the pair mismatch.
-The drawn cells are checked by ``signoff run signoff/bias_core.toml``: zero
-DRC errors in KLayout's deck and in Magic's full rules, an LVS match of both
-cells, and the start-up row on the extracted core and start-up (6.43 us at
-worst, ff_hot_rhigh, 1 us ramp, 85 C, against at most 10 us). The items
-below are not built yet and stand in signoff/pending:
+The error model is one bench of that run: at each corner it takes its
+parameters from block simulations of the core, trim DAC and distribution,
+then compares itself with the whole macro at codes 8 and its chosen code,
+outputs at 0.4 V, 0.9 V and VDD, and supplies of 1.62 and 1.98 V. The drawn
+cells are checked by ``signoff run signoff/bias_core.toml``: zero DRC errors
+in KLayout's deck and in Magic's full rules, an LVS match of both cells, and
+the start-up row on the extracted core and start-up (6.43 us at worst,
+ff_hot_rhigh, 1 us ramp, 85 C, against at most 10 us). Nothing of the
+specification stands in signoff/pending.
 
-- the Python model of output-current error, its model bench and the
-  model_agreement row, and the signed error budget;
-- the planted circuit fault that moves a figure of the model.
+Three planted faults are built, each a patch applied to a copy of the
+project, and each must turn a passing item into a failing one. They are
+listed below.
 
-Two planted faults are built. The circuit fault sizes output 3's bottom
-mirror device at l=7 in a copy of the cells. With it iout_trimmed failed at
-all five corners, worst at ss_cold_rlow with output 3 at 11.0 uA, in the run
-``signoff run signoff/dapple_bias.toml --only faults -j 2`` on commit
-8005025. The layout fault draws the last finger of the pfet mirror into Y on
-the leg into D, and LVS fails on it, in ``signoff run
-signoff/bias_core.toml -j 4`` on commit b45d36b.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - output mirror length
+     - output 3's bottom mirror device at l=7 instead of l=8
+     - iout_trimmed, output 3 at 11.0 uA at ss_cold_rlow
+   * - trim DAC fixed leg
+     - the 76% leg drawn with two of its three fingers, so about 51%
+     - model_trimmed, 8.04 uA at ff_hot_rhigh. model_agreement stayed at
+       0.08% there in a ``signoff sim`` of the model bench on a patched copy
+   * - mirror finger on the other leg
+     - the last finger of the pfet mirror into Y drawn on the leg into D
+     - LVS of bias_core
 
 8 Revision
 ==========
 
-This revision adds the drawn core and start-up. The figures of sections 4
-and 5 come from ``signoff run signoff/dapple_bias.toml -j 4`` of 2026-12-25
-on commit b45d36b, which ended SIGNOFF OPEN with the model row open, and the
-figures of the drawn cells from ``signoff run signoff/bias_core.toml -j 4``
-on the same commit, which ended SIGNOFF PASS. Sections 4.1 and 4.2 name
-their own runs.
+This revision adds the error model, the signed error budget and the records
+of drift, trim linearity and mismatch. The figures of section 4, the model
+rows and the faults come from ``signoff run signoff/dapple_bias.toml -j 2``
+of 2026-12-25 on commit fbe1e65, which ended SIGNOFF PASS. The transistor
+rows are those of the earlier run on commit b45d36b, whose cells, layout and
+benches are the same, and the figures of the drawn cells come from
+``signoff run signoff/bias_core.toml -j 4`` on that commit, which ended
+SIGNOFF PASS. Sections 4.1 to 4.4 and 6 name their own runs.

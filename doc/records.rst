@@ -9,7 +9,9 @@ This document records runs of dapple-bias that are too long for CI. Each is
 started by its own make target, never by ``make test``, and each section
 names the run that made its figures. The figures are report figures and hold
 no limit of the specification. A corner whose run failed stays in its table
-with the reason.
+with the reason. The error model's own records (trim linearity at every code
+and temperature, and a large mismatch sample) are in the dapple-bias model
+records, and the signed error budget in the dapple-bias error budget.
 
 2 Output current drift over temperature
 =======================================
