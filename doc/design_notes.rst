@@ -217,3 +217,18 @@ with the estimates, 2.01 %/V on the schematic without them, and 2.75 %/V on
 the drawn core, whose wiring adds 35 fF from VDD to X (``signoff sim
 signoff/dapple_bias.toml psrr --corner tt``, with ``--schematic`` for the
 first two). All three are well inside the 10 %/V of the specification.
+
+18 Model bench fell into the zero-current state
+===============================================
+
+Run on the schematic cells at every corner, the model bench stopped at
+ss_cold and at ss_cold_rlow with the core's block run in its zero-current
+state (V(X) below 0.3 V), while on the drawn core it had run at every corner.
+Its closed-loop core decks held the core alone, started from node sets, and
+the noise deck mixed a rounded V(X) of 0.55 V with the solved values of the
+other nodes. The core's own start-up is now wired to it in every closed-loop
+block deck, as in the macro, which leaves only the running state, and the
+noise deck starts from every node of the closed loop's solution. The bench
+then ran at all five corners on both netlists (``signoff sim
+signoff/dapple_bias.toml model`` with and without ``--schematic``), with
+model_agreement at most 0.107% on either.

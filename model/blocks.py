@@ -29,11 +29,13 @@ HEAD = """{title}
 # Core: closed loop, resistor chain, M1 transfer
 # ----------------------------------------------------------------------------
 
-# The core alone has a zero-current solution as well, so the closed loop
-# starts from node sets near the running state and each row is checked.
+# The core alone has a zero-current solution as well. Its own start-up is
+# wired to it as in the macro, which leaves only the running state, and the
+# node sets start it near there. Each row is still checked.
 CORE_LOOP = """.param vsup={vdd}
 vdd       VDD  0   {{vsup}}
 xloop     VDD  0   CPB  CPC  CX  CY  CD  bias_core
+xstart    VDD  0   CPC  CX   CY  CD  bias_startup
 .nodeset v(cx)=0.55 v(cy)=1.0 v(cd)={{vsup-0.65}} v(cpb)={{vsup-1.15}} v(cpc)={{vsup-1.4}}
 
 * resistor chain from X: mirror legs off (VPB = VPC = VDD), Y at 0 so M1 is
@@ -181,12 +183,14 @@ echo "{vdd} {code} {itrim} {icas} $&vitrim $&vicas $&sink0 $&sink1 $&sink2 $&sin
 # ----------------------------------------------------------------------------
 
 # The three blocks share only ideal sources, so each noise output sees its
-# own block's devices alone. The core's share is its gate-line noise, which
+# own block's devices alone. The core, with its start-up, starts from every
+# node of the closed loop's solution. The core's share is its gate-line noise, which
 # the DAC turns into ITRIM noise through its transconductance.
 NOISE = """.param acpb=0 acpc=0 acin=0
 vdd       VDD  0   dc {vdd}  ac 0
 xloop     VDD  0   CPB  CPC  CX  CY  CD  bias_core
-.nodeset v(cx)=0.55 v(cy)=1.0 v(cd)={vd} v(cpb)={vpb} v(cpc)={vpc}
+xstart    VDD  0   CPC  CX   CY  CD  bias_startup
+.nodeset v(cx)={vx} v(cy)={vy} v(cd)={vd} v(cpb)={vpb} v(cpc)={vpc}
 
 vpb       PB   0   dc {vpb}  ac {{acpb}}
 vpc       PC   0   dc {vpc}  ac {{acpc}}
@@ -333,7 +337,8 @@ def run_blocks(folder, header, netlist, vdd, temp=None):
     b0, b1, b2, b3 = bits(8, vdd_c)
     point = loop[vdd_c]
     simulate(folder, "noise", "block noise at 100 kHz",
-             NOISE.format(vdd=vdd_c, vpb=point["vpb"], vpc=point["vpc"], vd=point["vd"],
+             NOISE.format(vdd=vdd_c, vx=point["vx"], vy=point["vy"], vd=point["vd"],
+                          vpb=point["vpb"], vpc=point["vpc"],
                           b0=b0, b1=b1, b2=b2, b3=b3, vitrim=held[vdd_c, 8][0], vicas=held[vdd_c, 8][1],
                           itrim=f"{legs[vdd_c, 8][0]:.9e}", icas=f"{legs[vdd_c, 8][1]:.9e}",
                           frequency=FREQUENCY), header, netlist, temp)
