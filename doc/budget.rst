@@ -125,10 +125,10 @@ The model's parameters at each corner are these.
      - +0.0443
    * - s, %/V
      - +0.0358
-     - +0.0358
+     - +0.0360
      - +0.0380
      - +0.0376
-     - +0.0764
+     - +0.0366
    * - dVth of M1, mV
      - 0
      - +14.7
@@ -233,7 +233,7 @@ moved over 0.4 V to VDD and the supply over 1.62 to 1.98 V after the trim.
      - +0.01
      - -0.01
      - +0.01
-     - -0.03
+     - -0.01
    * - trim quantization
      - +0.42
      - -1.02
@@ -251,13 +251,13 @@ moved over 0.4 V to VDD and the supply over 1.62 to 1.98 V after the trim.
      - -1.75
      - +1.54
      - +2.41
-     - -1.80
+     - -1.78
    * - root sum of squares
      - 0.84
      - 1.28
      - 1.08
      - 1.83
-     - 1.30
+     - 1.29
    * - within +/-5
      - pass
      - pass
@@ -295,10 +295,10 @@ typical corner alone. The figures are these.
      - ff_hot_rhigh
    * - supply change, code 8
      - 0.0129 / 0.0130
-     - 0.0129 / 0.0124
+     - 0.0130 / 0.0124
      - 0.0137 / 0.0138
      - 0.0135 / 0.0137
-     - 0.0275 / 0.0129
+     - 0.0132 / 0.0129
    * - compliance change
      - 0.0301 / 0.0481
      - 0.0255 / 0.0418
@@ -322,18 +322,13 @@ typical corner alone. The figures are these.
 ==============
 
 Every line of the run is within its limit and every comparison within its
-tolerance. Three points remain worth knowing.
+tolerance. Two points remain worth knowing.
 
 The model's compliance line reads a quarter of the transistors' change at
 ss_cold_rlow (0.026% against 0.111%). The model's lambda is a straight-line
 slope through 0.9 V, and the output at the corner with the largest current
 droops near 0.4 V, which a straight line does not follow. The difference is
 0.085 percentage point, inside the tolerance.
-
-The model's supply line at ff_hot_rhigh is twice the transistors' change
-(0.0275% against 0.0129%). The excess comes from the core block run, whose
-supply coefficient is 0.056 %/V there against 0.016 %/V at the other corners.
-The difference is 0.015 percentage point.
 
 The remainder before the trim reaches +4.6% at ss_cold_rlow, so the two
 linear lines explain the untrimmed current only to within that. The documented
@@ -344,10 +339,13 @@ mobility at the slow corner.
 5 Run
 =====
 
-The figures above are from ``make budget`` of 2026-12-25 on commit c386a68 with
-model/budget.py and benches/budget.toml added. It runs ``signoff sim
-signoff/dapple_bias.toml model supply compliance mismatch --at temp=27 -j 2``
-and ``signoff sim benches/budget.toml budget_devices --schematic --at temp=27
--j 2`` at all five corners, then ``python3 -m model.budget build/budget
-build/budget_devices``. The core and start-up were simulated from their drawn
-layout, the trim DAC and distribution from their schematics.
+The figures above are from ``make budget`` of 2026-12-25 on commit 17e7dc1,
+after the core's block runs gained its start-up (design notes, section 18).
+It runs ``signoff sim signoff/dapple_bias.toml model supply compliance
+mismatch --at temp=27 -j 2`` and ``signoff sim benches/budget.toml
+budget_devices --schematic --at temp=27 -j 2`` at all five corners, then
+``python3 -m model.budget build/budget build/budget_devices``. The core and
+start-up were simulated from their drawn layout, the trim DAC and
+distribution from their schematics. An earlier run, whose core block ran
+without its start-up, gave a supply coefficient of 0.0764 %/V at
+ff_hot_rhigh and a model supply line twice the transistors' change there.

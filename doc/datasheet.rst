@@ -458,7 +458,7 @@ half a trim step remain, as given below against the 5% of the specification.
      - +0.01
      - -0.01
      - +0.01
-     - -0.03
+     - -0.01
    * - trim quantization
      - +0.42
      - -1.02
@@ -470,20 +470,20 @@ half a trim step remain, as given below against the 5% of the specification.
      - -1.75
      - +1.54
      - +2.41
-     - -1.80
+     - -1.78
    * - root sum of squares
      - 0.84
      - 1.28
      - 1.08
      - 1.83
-     - 1.30
+     - 1.29
 
 The worst sum, +2.41% at ss_cold_rlow, is within the 5% of the
 specification. The model's supply and compliance lines agree with the
 macro's own supply and compliance benches, and its pair mismatch sigma at tt
 (0.399%) with the mismatch bench (0.400%). These figures come from ``make
-budget`` of 2026-12-25, given in full with the method in the dapple-bias
-error budget. A model sample of 2,000 mismatch draws at each corner, in the
+budget`` of 2026-12-25 on commit 17e7dc1, given in full with the method in
+the dapple-bias error budget. A model sample of 2,000 mismatch draws at each corner, in the
 dapple-bias model records, puts every trimmed output within 9.71 to
 10.24 uA, and the trim line is monotonic at every code and temperature, with
 DNL and INL below 0.27 LSB.

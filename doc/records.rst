@@ -55,7 +55,7 @@ writes section 2.2 and its plot from the run's tables.
 
 .. drift record begins, written by doc/plots/make_plots.py drift
 
-These figures come from ``signoff sim benches/drift.toml drift drift_model --corner tt,ss_cold,ff_hot -j 2 --out build/drift`` of 2026-12-25 on commit fb4618e,
+These figures come from ``signoff sim benches/drift.toml drift drift_model --corner tt,ss_cold,ff_hot -j 2 --out build/drift`` of 2026-12-25 on commit 17e7dc1 with local changes,
 with the core and start-up simulated from their drawn layout. The chosen code and the drift
 at each corner, of the transistors and of the model, are given below.
 
@@ -212,13 +212,13 @@ difference is the model's current over the transistors' less one.
    * - -20
      - 10.989
      - 10.989
-     - -0.0015
+     - +0.0002
      - 10.800
      - 10.800
      - 0.0000
      - 11.009
      - 11.008
-     - -0.0015
+     - -0.0008
    * - -5
      - 10.688
      - 10.688
@@ -228,7 +228,7 @@ difference is the model's current over the transistors' less one.
      - +0.0003
      - 10.715
      - 10.715
-     - -0.0010
+     - -0.0005
    * - 27
      - 10.042
      - 10.042
