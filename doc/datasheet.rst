@@ -416,7 +416,7 @@ temperature. The curves are plotted below.
 
 .. image:: plots/drift.png
 
-These figures come from ``make drift`` of 2026-12-25 on commit fb4618e
+These figures come from ``make drift`` of 2026-12-25 on commit dc04bb2
 (``signoff sim benches/drift.toml drift drift_model --corner
 tt,ss_cold,ff_hot -j 2``), recorded in the dapple-bias records, section 2.
 

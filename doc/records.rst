@@ -55,7 +55,7 @@ writes section 2.2 and its plot from the run's tables.
 
 .. drift record begins, written by doc/plots/make_plots.py drift
 
-These figures come from ``signoff sim benches/drift.toml drift drift_model --corner tt,ss_cold,ff_hot -j 2 --out build/drift`` of 2026-12-25 on commit 17e7dc1 with local changes,
+These figures come from ``signoff sim benches/drift.toml drift drift_model --corner tt,ss_cold,ff_hot -j 2 --out build/drift`` of 2026-12-25 on commit dc04bb2,
 with the core and start-up simulated from their drawn layout. The chosen code and the drift
 at each corner, of the transistors and of the model, are given below.
 
