@@ -125,7 +125,9 @@ The macro with the mended sizes and the drawn core and start-up was run by
 ``signoff run signoff/dapple_bias.toml -j 4`` and ``signoff run
 signoff/bias_core.toml -j 4`` of 2026-12-25 on commit b45d36b. The first
 ended SIGNOFF OPEN with every row met except model_agreement, the second
-SIGNOFF PASS. Its figures are in the datasheet, section 4.
+SIGNOFF PASS. With the error model, its own row and the circuit faults
+added, ``signoff run signoff/dapple_bias.toml -j 2`` on commit fbe1e65 ended
+SIGNOFF PASS. The figures are in the datasheet, section 4.
 
 The crossings of the specification's ranges that the corners leave out were
 run once, outside CI, on the cells, layout and benches of commit b45d36b,
@@ -273,8 +275,8 @@ the trim DAC and distribution from their schematics.
 =======================================
 
 The plan for the drawn core and the model was read against the sign-off
-manual and source before the core was drawn. The table gives the three cases
-that bear on the drawn core. The model's cases wait for the model.
+manual and source before the core was drawn. The table gives the five cases
+found, three on the drawn core and two on the error model.
 
 .. list-table::
    :header-rows: 1
@@ -318,3 +320,34 @@ that bear on the drawn core. The model's cases wait for the model.
        11.0 uA at ss_cold_rlow. The faults item of ``signoff run
        signoff/bias_core.toml`` on commit b45d36b: LVS failed on the
        faulted layout.
+   * - The model's agreement cannot catch a slip that the model measures: a
+       block's slip moves the model, which takes that block's parameter from
+       its run, and the transistors together.
+     - major
+     - A row of the project's own judges a figure of the model itself, its
+       trimmed output current after its own code search (9.5 to 10.5 uA at
+       27 C, every corner). The model fault is aimed at it: the trim DAC's
+       fixed leg drawn with two of its three fingers.
+     - ``signoff run signoff/dapple_bias.toml -j 2`` on commit fbe1e65: the
+       fault was caught by model_trimmed at 8.04 uA (ff_hot_rhigh), and a
+       ``signoff sim`` of the model bench on a patched copy gave
+       model_agreement 0.08% there. Clean, model_trimmed held 9.90 to
+       10.17 uA.
+   * - Two parameters checked against themselves, and the resistor line
+       without the loop factor: lambda and s from the macro's own sweeps,
+       compared where both terms vanish.
+     - major
+     - lambda comes from the distribution alone with one output swept from
+       0.4 V to VDD, and s from the core, trim DAC and distribution each run
+       at 1.62 and 1.98 V. The agreement is judged at outputs of 0.4 V,
+       0.9 V and VDD and supplies of 1.62 and 1.98 V. The threshold and
+       resistor lines of the budget carry 1/(1 - 1/(gm1 R)).
+     - model bench at every corner on the extracted core (run on commit
+       fbe1e65): model_agreement at most 0.107% (ff_hot). ``make budget``
+       on commit 17e7dc1: resistor line +16.33% at ss_cold_rlow (loop factor
+       1.0885) against 15% without it, and the model's supply and compliance
+       lines beside the macro's supply and compliance benches, within
+       0.1 percentage point. lambda and s are 0.03 to 0.05 %/V, so a wrong
+       sign of either would move model_agreement by about 0.2% at most,
+       below its 2%. The signs are held by the pytest cases of the model's
+       equations instead.
