@@ -65,9 +65,9 @@ half of M1's current. D therefore sits about 0.55 V above VPB, which leaves
 M2 room to run at 1.62 V with the high pfet_01v8 threshold.
 
 The core has two feedback loops. The main loop (Y, M2, X, M1) is
-compensated by 9.8 pF on Y and crosses unity near 1.8 MHz. The follower loop
+compensated by 9.8 pF on Y and crosses unity near 1.9 MHz. The follower loop
 (D, follower, VPB, the pfet leg into D) is compensated by 7.2 pF from D to
-VDD in series with 7.4 kohm, and crosses unity near 2.7 MHz.
+VDD in series with 7.4 kohm, and crosses unity near 2.6 MHz.
 
 3.2 Trim DAC
 ------------
@@ -96,13 +96,13 @@ bench of the run named in section 8.
      - 12
      - 15
    * - IOUT (uA)
-     - 7.623
-     - 8.826
-     - 9.730
-     - 10.030
-     - 10.331
-     - 11.233
-     - 12.137
+     - 7.632
+     - 8.835
+     - 9.737
+     - 10.042
+     - 10.342
+     - 11.245
+     - 12.147
 
 .. image:: plots/trim_transfer.png
 
