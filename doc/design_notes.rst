@@ -2,7 +2,7 @@
 dapple-bias design notes
 ============================
 
-Each entry is a failure met while building the first transistor-level
+Each entry is a failure met while building the transistor-level
 macro, with its cause and its fix. The figures of a failure come from
 development runs made while designing (plain ngspice decks and
 ``signoff sim``, on the cells of that moment, at the corner named), which are
