@@ -119,7 +119,7 @@ The figures of sections 1 and 2 come from the first sign-off run,
 netlists with estimated wire loads, all five corners and mismatch with 30
 fixed seeds, before the saturation margins were mended (section 4) and before
 the core was drawn. That run ended SIGNOFF OPEN, with every row met except
-model_agreement, which has no model yet and stands in the pending list.
+model_agreement, which had no model then and stood in the pending list.
 
 The macro with the mended sizes and the drawn core and start-up was run by
 ``signoff run signoff/dapple_bias.toml -j 4`` and ``signoff run
