@@ -27,7 +27,9 @@ rpin3     B3   TRIM3  1k
 vsupply   SRC    0   pwl(0 0 {ramp} {vdd})
 xfeed     SRC    VDD  supply_feed  ripple=0
 xdrive    TRIM0  TRIM1  TRIM2  TRIM3  trim_step  code={code}  level={vdd}  ramp={ramp}  step={step}
-xdut      VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 IOUT0 IOUT1 IOUT2 IOUT3  dapple_bias
+rpd       PD     0   1k
+rrange    RANGE  0   1k
+xdut      VDD 0 PD RANGE TRIM0 TRIM1 TRIM2 TRIM3 IOUT0 IOUT1 IOUT2 IOUT3  dapple_bias
 vout0     IOUT0  0   0.9
 vout1     IOUT1  0   0.9
 vout2     IOUT2  0   0.9

@@ -10,8 +10,8 @@ compliance: output current as each output moves from 0.4 V to VDD
 
 vsupply   SRC    0   {vdd}
 xfeed     SRC    VDD  supply_feed
-xdrive    TRIM0  TRIM1  TRIM2  TRIM3  trim_drive  code={code}  level={vdd}
-xdut      VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 IOUT0 IOUT1 IOUT2 IOUT3  dapple_bias
+xdrive    TRIM0  TRIM1  TRIM2  TRIM3  PD  RANGE  pin_drive  code={code}  level={vdd}
+xdut      VDD 0 PD RANGE TRIM0 TRIM1 TRIM2 TRIM3 IOUT0 IOUT1 IOUT2 IOUT3  dapple_bias
 
 * one sweep source, an ammeter for each output
 vload     LOAD   0      0.9

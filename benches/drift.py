@@ -20,8 +20,8 @@ CIRCUIT = """.include {header}
 
 vsupply   SRC    0   {{vdd}}
 xfeed     SRC    VDD  supply_feed
-xdrive    TRIM0  TRIM1  TRIM2  TRIM3  trim_drive  code={{code}}  level={{vdd}}
-xdut      VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 IOUT0 IOUT1 IOUT2 IOUT3  dapple_bias
+xdrive    TRIM0  TRIM1  TRIM2  TRIM3  PD  RANGE  pin_drive  code={{code}}  level={{vdd}}
+xdut      VDD 0 PD RANGE TRIM0 TRIM1 TRIM2 TRIM3 IOUT0 IOUT1 IOUT2 IOUT3  dapple_bias
 vout0     IOUT0  0   0.9
 vout1     IOUT1  0   0.9
 vout2     IOUT2  0   0.9

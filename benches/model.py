@@ -22,8 +22,8 @@ MACRO = """model: whole macro at the agreement points
 
 vsupply   SRC    0   dc {{vsup}}  ac 1
 xfeed     SRC    VDD  supply_feed
-xdrive    TRIM0  TRIM1  TRIM2  TRIM3  trim_drive  code={{code}}  level={{vsup}}
-xdut      VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 IOUT0 IOUT1 IOUT2 IOUT3  dapple_bias
+xdrive    TRIM0  TRIM1  TRIM2  TRIM3  PD  RANGE  pin_drive  code={{code}}  level={{vsup}}
+xdut      VDD 0 PD RANGE TRIM0 TRIM1 TRIM2 TRIM3 IOUT0 IOUT1 IOUT2 IOUT3  dapple_bias
 
 * one load source, an ammeter and a current probe for each output
 vload     LOAD   0      {{vload}}

@@ -10,8 +10,8 @@ psrr_sweep: output current sensitivity to supply ripple, 1 kHz to 300 MHz
 
 vsupply   SRC    0   {vdd}
 xfeed     SRC    VDD  supply_feed  ripple_ac=1
-xdrive    TRIM0  TRIM1  TRIM2  TRIM3  trim_drive  code={code}  level={vdd}
-xdut      VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 IOUT0 IOUT1 IOUT2 IOUT3  dapple_bias
+xdrive    TRIM0  TRIM1  TRIM2  TRIM3  PD  RANGE  pin_drive  code={code}  level={vdd}
+xdut      VDD 0 PD RANGE TRIM0 TRIM1 TRIM2 TRIM3 IOUT0 IOUT1 IOUT2 IOUT3  dapple_bias
 vout0     IOUT0  0   0.9
 vout1     IOUT1  0   0.9
 vout2     IOUT2  0   0.9

@@ -6,11 +6,11 @@ startup: output settling after a supply ramp from zero
 .include cells/bias_distribution.sp
 .include cells/dapple_bias.sp
 .include benches/fixture.sp
-.param code=8 ramp=1u
+.param code=8 ramp=1u range=0
 
 vsupply   SRC    0   pwl(0 0 {ramp} {vdd})
 xfeed     SRC    VDD  supply_feed
-xdrive    TRIM0  TRIM1  TRIM2  TRIM3  trim_drive  code={code}  level={vdd}  rise=1  edge={ramp}
+xdrive    TRIM0  TRIM1  TRIM2  TRIM3  PD  RANGE  pin_drive  code={code}  range={range}  level={vdd}  rise=1  edge={ramp}
 vout0     IOUT0  0   0.9
 vout1     IOUT1  0   0.9
 vout2     IOUT2  0   0.9
@@ -19,16 +19,17 @@ vout3     IOUT3  0   0.9
 * The macro is wired here as in dapple_bias, so that the start-up's injector
 * lines can carry ammeters. Its port currents are read instead of device
 * currents, which an extracted start-up renames.
-xcore     VDD  0  VPB  VPC   X  Y     D                                  bias_core
-xstart    VDD  0  KICK X     SEED     DRAIN                              bias_startup
-xtrim     VDD  0  VPB  VPC   TRIM0  TRIM1  TRIM2  TRIM3  ITRIM  ICAS     bias_trim
-xdist     0    ITRIM  ICAS   IOUT0  IOUT1  IOUT2  IOUT3                  bias_distribution
+xcore     VDD  0  VPB    VPC   X      Y      D      PD     PDB                  bias_core
+xstart    VDD  0  KICK   X     SEED   DRAIN  PD     PDB                         bias_startup
+xtrim     VDD  0  VPB    VPC   TRIM0  TRIM1  TRIM2  TRIM3  ITRIM  ICAS          bias_trim
+xdist     VDD  0  ITRIM  ICAS  PD     RANGE  IOUT0  IOUT1  IOUT2  IOUT3         bias_distribution
 vkick     VPC    KICK   0
 vseed     SEED   Y      0
 vdrain    D      DRAIN  0
 
 * the moment the source ramp passes 1.62 V, as a column for the measure
 bt0       T0     0   v={ramp*1.62/vdd}
+.csparam range_high={range}
 
 * No fast edge on an ideal source, so the default integration stays. Checked
 * once with method=gear at tt: settle_us 4.846 against 4.858 (85 C, 1 us ramp).
@@ -36,13 +37,21 @@ bt0       T0     0   v={ramp*1.62/vdd}
 
 .control
 set num_threads=1
-save v(T0) v(x) v(xdist.vnb) v(icas) i(vout0) i(vout1) i(vout2) i(vout3) i(vkick) i(vseed) i(vdrain)
+save v(T0) v(x) v(xdist.vnb) v(icas) v(xdist.vc0) v(xdist.vc1) v(xdist.vc2) v(xdist.vc3) i(vout0) i(vout1) i(vout2) i(vout3) i(vkick) i(vseed) i(vdrain)
 run
 let last = length(time) - 1
 let x_end = v(x)[last]
 let vnb_end = v(xdist.vnb)[last]
 let vnc_end = v(icas)[last]
 print x_end vnb_end vnc_end
+
+* with RANGE high, each second cascode gate must have reached VNC
+if range_high > 0.5
+  foreach k 0 1 2 3
+    let gate_gap_mv = 1000*(v(icas)[last] - v(xdist.vc$k)[last])
+    print gate_gap_mv
+  end
+end
 
 * injector current after release, kick, seed and drain lines together
 * Each line is averaged over the last five ripple periods, because the supply

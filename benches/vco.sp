@@ -11,8 +11,8 @@ vco: each output biasing its own ring VCO
 
 vsupply   SRC    0   {vdd}
 xfeed     SRC    VDD  supply_feed
-xdrive    TRIM0  TRIM1  TRIM2  TRIM3  trim_drive  code={code}  level={vdd}
-xdut      VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 IOUT0 IOUT1 IOUT2 IOUT3  dapple_bias
+xdrive    TRIM0  TRIM1  TRIM2  TRIM3  PD  RANGE  pin_drive  code={code}  level={vdd}
+xdut      VDD 0 PD RANGE TRIM0 TRIM1 TRIM2 TRIM3 IOUT0 IOUT1 IOUT2 IOUT3  dapple_bias
 
 * ammeters between each VCO input and its output pin
 vam0      BIAS0  IOUT0  0

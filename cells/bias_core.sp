@@ -2,7 +2,7 @@
 * bias_core.sp   threshold-referenced self-biased current core
 * ---------------------------------------------------------------
 
-.subckt bias_core VDD VSS VPB VPC X Y D
+.subckt bias_core VDD VSS VPB VPC X Y D PD PDB
 
 * reference pair
 * M2 sits in an isolated p-well tied to X. With its body on VSS its
@@ -39,5 +39,12 @@ xms     VPC   X     VSS   VSS   sky130_fd_pr__nfet_01v8      w=40  l=2  nf=4  ad
 xcy1    Y     VSS               sky130_fd_pr__cap_mim_m3_1   w=70  l=70      $ 9.8 pF, main loop crossover near 2 MHz
 xcd1    D     DZ                sky130_fd_pr__cap_mim_m3_1   w=60  l=60      $ 7.2 pF, dominant pole of the D loop
 xrz     DZ    VDD   VSS         sky130_fd_pr__res_high_po    w=1.41  l=30    $ 7.4 kohm zero, D loop margin 80 deg
+
+* power-down
+* The X pull-down sits on the reference node, so it is long and narrow: off,
+* it leaks picoamps into R at ff, 85 C.
+xpx     X     PD    VSS   VSS   sky130_fd_pr__nfet_01v8      w=1   l=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ M1 and MS off
+xpb     VPB   PDB   VDD   VDD   sky130_fd_pr__pfet_01v8      w=1   l=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ mirror gates and every trim leg off
+xpc     VPC   PDB   VDD   VDD   sky130_fd_pr__pfet_01v8      w=1   l=1  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ cascode gates off, against no pull-down
 
 .ends bias_core

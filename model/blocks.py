@@ -34,13 +34,13 @@ HEAD = """{title}
 # node sets start it near there. Each row is still checked.
 CORE_LOOP = """.param vsup={vdd}
 vdd       VDD  0   {{vsup}}
-xloop     VDD  0   CPB  CPC  CX  CY  CD  bias_core
-xstart    VDD  0   CPC  CX   CY  CD  bias_startup
+xloop     VDD  0   CPB  CPC  CX  CY  CD  0  CPDB  bias_core
+xstart    VDD  0   CPC  CX   CY  CD  0  CPDB  bias_startup
 .nodeset v(cx)=0.55 v(cy)=1.0 v(cd)={{vsup-0.65}} v(cpb)={{vsup-1.15}} v(cpc)={{vsup-1.4}}
 
 * resistor chain from X: mirror legs off (VPB = VPC = VDD), Y at 0 so M1 is
 * off, and D on X so that M2 has no drain-source voltage
-xchain    VDD  0   VDD  VDD  RX  0   RX  bias_core
+xchain    VDD  0   VDD  VDD  RX  0   RX  0  VDD  bias_core
 vrx       RX   0   0.5
 
 .control
@@ -71,7 +71,7 @@ echo "{vdd} $&vx $&vy $&vd $&vpb $&vpc" >> core_loop.dat
 # M1 alone: gate X swept, drain Y held at the closed loop's V(Y), mirror legs
 # off and D on X, so the Y source carries M1's current only
 CORE_M1 = """vdd       VDD  0   {vdd}
-xm1       VDD  0   VDD  VDD  MX  MY  MX  bias_core
+xm1       VDD  0   VDD  VDD  MX  MY  MX  0  VDD  bias_core
 vmx       MX   0   0.5
 vmy       MY   0   {vy}
 
@@ -105,7 +105,7 @@ vb3       T3   0   {{b3}}
 xtrim     VDD  0   PB  PC  T0  T1  T2  T3  ITRIM  ICAS  bias_trim
 vitrim    ITRIM  0  {{vitrim}}
 vicas     ICAS   0  {{vicas}}
-xunit     VDD  0   PB  PC  0   0   UD  bias_core
+xunit     VDD  0   PB  PC  0   0   UD  0  VDD  bias_core
 vud       UD   0   {{vd}}
 
 .control
@@ -139,9 +139,10 @@ echo "{vdd} {code} $&itrim $&icas $&iunit" >> trim.dat
 # ----------------------------------------------------------------------------
 
 DISTRIBUTION = """.param itrim=10u icas=2.5u
+vdd       VDD  0   {vdd}
 iitrim    0    ITRIM  {{itrim}}
 iicas     0    ICAS   {{icas}}
-xdist     0    ITRIM  ICAS  O0  O1  O2  O3  bias_distribution
+xdist     VDD  0    ITRIM  ICAS  0  0  O0  O1  O2  O3  bias_distribution
 vo0       O0   0   0.9
 vo1       O1   0   0.9
 vo2       O2   0   0.9
@@ -188,8 +189,8 @@ echo "{vdd} {code} {itrim} {icas} $&vitrim $&vicas $&sink0 $&sink1 $&sink2 $&sin
 # the DAC turns into ITRIM noise through its transconductance.
 NOISE = """.param acpb=0 acpc=0 acin=0
 vdd       VDD  0   dc {vdd}  ac 0
-xloop     VDD  0   CPB  CPC  CX  CY  CD  bias_core
-xstart    VDD  0   CPC  CX   CY  CD  bias_startup
+xloop     VDD  0   CPB  CPC  CX  CY  CD  0  CPDB  bias_core
+xstart    VDD  0   CPC  CX   CY  CD  0  CPDB  bias_startup
 .nodeset v(cx)={vx} v(cy)={vy} v(cd)={vd} v(cpb)={vpb} v(cpc)={vpc}
 
 vpb       PB   0   dc {vpb}  ac {{acpb}}
@@ -205,7 +206,7 @@ htrim     NT   0   vitrim  1
 
 iitrim    0    DTRIM  dc {itrim}  ac {{acin}}
 iicas     0    DCAS   {icas}
-xdist     0    DTRIM  DCAS  O0  O1  O2  O3  bias_distribution
+xdist     VDD  0    DTRIM  DCAS  0  0  O0  O1  O2  O3  bias_distribution
 vo0       O0   0   0.9
 vo1       O1   0   0.9
 vo2       O2   0   0.9
