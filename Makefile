@@ -6,22 +6,22 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/dapple_bias.toml
 JOBS    ?= $(shell nproc)
-BENCHES := trim supply psrr startup noise mismatch quiescent vco compliance loop model pushing
+BENCHES := trim supply psrr startup noise mismatch quiescent vco compliance loop model pushing \
+            powerdown wake range range_mismatch range_vco
 
 .PHONY: setup typical test pytest signoff layout plots lock crossings margins datasheet-runs drift budget records clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# every bench at the typical corner, then one table of the rows
+# every bench at the typical corner, each one's rows as it ends
 typical: layout
-	@mkdir -p build
+	@mkdir -p build/typical
 	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt -j $(JOBS) > build/typical.$$bench.log 2>&1 || exit 1; \
-	done
-	@head -2 build/signoff/dapple_bias.sim.trim/spec/table.md
-	@for bench in $(BENCHES); do \
-	  tail -n +3 build/signoff/dapple_bias.sim.$$bench/spec/table.md; \
+	  echo "$$bench: running"; \
+	  signoff sim $(CONFIG) $$bench --corner tt -j $(JOBS) --out build/typical/$$bench \
+	    > build/typical/$$bench.log 2>&1 || { tail -n 3 build/typical/$$bench.log; exit 1; }; \
+	  grep '^row ' build/typical/$$bench.log; \
 	done
 
 pytest:
