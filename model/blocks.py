@@ -138,11 +138,12 @@ echo "{vdd} {code} $&itrim $&icas $&iunit" >> trim.dat
 # Distribution with its reference currents held
 # ----------------------------------------------------------------------------
 
-DISTRIBUTION = """.param itrim=10u icas=2.5u
+DISTRIBUTION = """.param itrim=10u icas=2.5u range_pin=0
 vdd       VDD  0   {vdd}
+vrange    RANGE  0  {{{vdd}*range_pin}}
 iitrim    0    ITRIM  {{itrim}}
 iicas     0    ICAS   {{icas}}
-xdist     VDD  0    ITRIM  ICAS  0  0  O0  O1  O2  O3  bias_distribution
+xdist     VDD  0    ITRIM  ICAS  0  RANGE  O0  O1  O2  O3  bias_distribution
 vo0       O0   0   0.9
 vo1       O1   0   0.9
 vo2       O2   0   0.9
@@ -162,6 +163,18 @@ dc vo0 0.4 {vdd} 0.01
 let vout = v(o0)
 let iout = -i(vo0)
 wrdata distribution_lambda.dat vout iout
+* both ranges at the same held references
+echo "range iout0 iout1 iout2 iout3" > distribution_range.dat
+foreach pin 0 1
+  alterparam range_pin=$pin
+  reset
+  op
+  let sink0 = -i(vo0)
+  let sink1 = -i(vo1)
+  let sink2 = -i(vo2)
+  let sink3 = -i(vo3)
+  echo "$pin $&sink0 $&sink1 $&sink2 $&sink3" >> distribution_range.dat
+end
 .endc
 .end
 """
@@ -374,6 +387,17 @@ def distribution_table(folder):
     return rows
 
 
+def range_table(folder):
+    """Output currents with RANGE low and with RANGE high, each row once."""
+    names = ["range"] + [f"iout{k}" for k in range(output.OUTPUTS)]
+    table = read_table(folder / "distribution_range.dat", names, min_rows=2)
+    if sorted(table["range"].tolist()) != [0, 1]:
+        raise MeasureError("distribution block: the range run needs one row with RANGE low and one with it high")
+    rows = {int(pin): [float(table[f"iout{k}"][n]) for k in range(output.OUTPUTS)]
+            for n, pin in enumerate(table["range"])}
+    return rows[0], rows[1]
+
+
 def complete(table, rails, block):
     missing = [key for key in ((v, code) for v in rails for code in range(trim.CODES)) if key not in table]
     if missing:
@@ -423,6 +447,9 @@ def parameters(folder, vdd, temp=27.0):
         raise MeasureError("distribution block: the output sweep stops short of VDD")
     lam = output.channel_length_modulation(swept["vout"], swept["iout"])
 
+    # second-range pairs at the same held references
+    e_range = output.range_errors(*range_table(folder))
+
     # noise shares
     names = (["vx", "core_vpb", "core_vpc", "trim_own", "trim_gm_vpb", "trim_gm_vpc"]
              + [f"own{k}" for k in range(output.OUTPUTS)] + [f"gain{k}" for k in range(output.OUTPUTS)])
@@ -434,7 +461,7 @@ def parameters(folder, vdd, temp=27.0):
     noise_parts["distribution_gain"] = [float(table[f"gain{k}"][0]) for k in range(output.OUTPUTS)]
 
     return output.Parameters(
-        current=current, vdd_c=vdd_c, e_code=e_code.tolist(), e_mirror=e_mirror, lam=lam,
+        current=current, vdd_c=vdd_c, e_code=e_code.tolist(), e_mirror=e_mirror, e_range=e_range, lam=lam,
         s=s_core + s_trim + s_dist, temp=float(temp),
         detail={"vgs1_v": vgs1, "resistance_ohm": ohms, "gm1_r": gm1_r,
                 "loop_factor": core.loop_factor(gm1_r),

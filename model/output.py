@@ -19,6 +19,7 @@ class Parameters:
     vdd_c: float                    # supply of the block runs, V
     e_code: list                    # trim step error of each code
     e_mirror: list                  # error of each output mirror
+    e_range: list                   # error of each second-range pair against its first
     lam: float                      # output slope, 1/V about 0.9 V
     s: float                        # supply coefficient, 1/V about vdd_c
     temp: float = 27.0
@@ -32,13 +33,29 @@ class Parameters:
         return cls(**json.loads(path.read_text()))
 
 
-def output_current(p, code, vout, vdd, k):
-    """I_OUT,k = I (0.76 + 0.03 code + e_code)(1 + e_mirror,k)(1 + lambda (V_OUT - 0.9))(1 + s (VDD - VDD_c))"""
+def output_current(p, code, vout, vdd, k, range_pin=0):
+    """I_OUT,k = I (0.76 + 0.03 code + e_code)(1 + e_mirror,k)(1 + RANGE (1 + e_range,k))
+    (1 + lambda (V_OUT - 0.9))(1 + s (VDD - VDD_c))"""
+    if range_pin not in (0, 1):
+        raise MeasureError(f"RANGE must be 0 or 1, not {range_pin}")
     return (p.current
             * trim.code_ratio(code, np.asarray(p.e_code))
             * (1 + p.e_mirror[k])
+            * (1 + range_pin * (1 + p.e_range[k]))
             * (1 + p.lam * (vout - VOUT_NOMINAL))
             * (1 + p.s * (vdd - p.vdd_c)))
+
+
+def range_errors(low, high):
+    """e_range,k = I_high,k / I_low,k - 2, both at the same held references."""
+    low, high = np.asarray(low, float), np.asarray(high, float)
+    if low.shape != (OUTPUTS,) or high.shape != (OUTPUTS,):
+        raise MeasureError(f"second range needs {OUTPUTS} outputs in each range")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise MeasureError("second range: current not finite")
+    if np.any(low <= 0) or np.any(high <= 0):
+        raise MeasureError("second range: output current not positive")
+    return (high / low - 2).tolist()
 
 
 def trimmed(p, target_ua=10.0):

@@ -10,7 +10,7 @@ from measure.table import MeasureError
 from model import blocks, output
 
 TABLES = ["core_loop.dat", "core_resistor.dat", "core_m1.dat", "trim.dat", "distribution.dat",
-          "distribution_lambda.dat", "noise.dat"]
+          "distribution_lambda.dat", "distribution_range.dat", "noise.dat"]
 
 
 @pytest.fixture
@@ -33,6 +33,7 @@ def test_parameters_of_the_ideal_corner(cases):
     assert p.lam == pytest.approx(0.004, rel=1e-6)
     assert p.e_code == pytest.approx([0.001 * (code % 3 - 1) for code in range(16)], abs=1e-9)
     assert p.e_mirror == pytest.approx([0.002, -0.001, 0.0, 0.0005], abs=1e-9)
+    assert p.e_range == pytest.approx([0.004, -0.003, 0.0, 0.001], abs=1e-9)
     assert blocks.model_noise(p, 0) == pytest.approx(np.sqrt(13.05) * 1e-12, rel=1e-6)
 
 
@@ -40,6 +41,9 @@ def test_output_of_the_ideal_corner(cases):
     p = blocks.parameters(cases / "model_ideal", 1.8)
     expected = 10e-6 * (1.0 + 0.001) * 1.002 * (1 - 0.004 * 0.5) * (1 + 0.004 * 0.18)
     assert output.output_current(p, 8, 0.4, 1.98, 0) == pytest.approx(expected, rel=1e-4)
+    assert output.output_current(p, 8, 0.4, 1.98, 0, 1) == pytest.approx(expected * 2.004, rel=1e-4)
+    assert output.output_current(p, 8, 0.4, 1.98, 1, 1) == pytest.approx(
+        expected / 1.002 * 0.999 * 1.997, rel=1e-4)
     # code 8 carries e_code = +0.001, so about 10.01 uA; code 7 would give 9.7 uA
     code, currents = output.trimmed(p)
     assert code == 8
@@ -76,6 +80,14 @@ def test_missing_code_fails(ideal, name):
     lines = (ideal / name).read_text().splitlines()
     kept = [line for line in lines if line.split()[:2] != ["1.8", "5"]]
     (ideal / name).write_text("\n".join(kept) + "\n")
+    with pytest.raises(MeasureError):
+        blocks.parameters(ideal, 1.8)
+
+
+@pytest.mark.parametrize("rows", [["0 1e-5 1e-5 1e-5 1e-5"] * 2, ["1 2e-5 2e-5 2e-5 2e-5"],
+                                  ["0 1e-5 1e-5 1e-5 1e-5", "1 2e-5 2e-5 2e-5 0"]])
+def test_bad_range_run_fails(ideal, rows):
+    (ideal / "distribution_range.dat").write_text("\n".join(["range iout0 iout1 iout2 iout3"] + rows) + "\n")
     with pytest.raises(MeasureError):
         blocks.parameters(ideal, 1.8)
 

@@ -10,7 +10,8 @@ from model import budget, output
 
 
 def parameters(**change):
-    values = dict(current=10e-6, vdd_c=1.8, e_code=[0.0] * 16, e_mirror=[0.0] * 4, lam=0.0, s=0.0)
+    values = dict(current=10e-6, vdd_c=1.8, e_code=[0.0] * 16, e_mirror=[0.0] * 4, e_range=[0.0] * 4,
+                  lam=0.0, s=0.0)
     values.update(change)
     return output.Parameters(**values)
 

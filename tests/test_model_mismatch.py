@@ -27,8 +27,8 @@ def zero(**shift):
 
 
 def parameters():
-    return output.Parameters(current=10e-6, vdd_c=1.8, e_code=[0.0] * 16, e_mirror=[0.0] * 4, lam=0.0, s=0.0,
-                             detail={"vgs1_v": 0.5, "gm1_r": 12.5})
+    return output.Parameters(current=10e-6, vdd_c=1.8, e_code=[0.0] * 16, e_mirror=[0.0] * 4, e_range=[0.0] * 4,
+                             lam=0.0, s=0.0, detail={"vgs1_v": 0.5, "gm1_r": 12.5})
 
 
 # ----------------------------------------------------------------------------

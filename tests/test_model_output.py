@@ -9,7 +9,8 @@ from model import noise, output, trim
 
 
 def parameters(**change):
-    values = dict(current=10e-6, vdd_c=1.8, e_code=[0.0] * 16, e_mirror=[0.0] * 4, lam=0.0, s=0.0)
+    values = dict(current=10e-6, vdd_c=1.8, e_code=[0.0] * 16, e_mirror=[0.0] * 4, e_range=[0.0] * 4,
+                  lam=0.0, s=0.0)
     values.update(change)
     return output.Parameters(**values)
 
@@ -56,6 +57,39 @@ def test_output_equation_terms():
     assert output.output_current(p, 8, 0.4, 1.8, 0) == pytest.approx(9e-6 * 1.01 * 0.995)
     assert output.output_current(p, 8, 0.9, 1.98, 0) == pytest.approx(9e-6 * 1.01 * 1.009)
     assert output.output_current(p, 0, 0.9, 1.62, 0) == pytest.approx(9e-6 * 0.76 * 0.991)
+
+
+def test_range_factor():
+    p = parameters(current=9e-6, e_mirror=[0.0, 0.02, 0.0, 0.0], e_range=[0.0, -0.03, 0.01, 0.0], lam=0.01, s=0.05)
+    # output 1 high: 9 uA x 1.02 x (2 - 0.03) = 18.0846 uA
+    assert output.output_current(p, 8, 0.9, 1.8, 1, 1) == pytest.approx(18.0846e-6, rel=1e-9)
+    assert output.output_current(p, 8, 0.9, 1.8, 1, 0) == pytest.approx(9.18e-6, rel=1e-9)
+    # output 2 high at code 0, 1.4 V and 1.62 V: 9 x 0.76 x 2.01 x 1.005 x 0.991 uA
+    assert output.output_current(p, 0, 1.4, 1.62, 2, 1) == pytest.approx(13.69279e-6, rel=1e-6)
+    assert output.output_current(p, 0, 1.4, 1.62, 2, 0) == pytest.approx(6.81233e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("range_pin", [2, -1, 0.5])
+def test_range_pin_is_a_bit(range_pin):
+    with pytest.raises(MeasureError, match="RANGE"):
+        output.output_current(parameters(), 8, 0.9, 1.8, 0, range_pin)
+
+
+def test_range_errors():
+    low = [10e-6, 10e-6, 9e-6, 11e-6]
+    high = [20e-6, 20.3e-6, 17.91e-6, 22e-6]
+    assert output.range_errors(low, high) == pytest.approx([0.0, 0.03, -0.01, 0.0], abs=1e-12)
+
+
+@pytest.mark.parametrize("low, high", [
+    ([10e-6] * 3, [20e-6] * 3),
+    ([10e-6] * 4, [20e-6] * 3),
+    ([10e-6] * 4, [20e-6, 20e-6, float("nan"), 20e-6]),
+    ([10e-6, 0.0, 10e-6, 10e-6], [20e-6] * 4),
+])
+def test_range_errors_need_good_currents(low, high):
+    with pytest.raises(MeasureError):
+        output.range_errors(low, high)
 
 
 def test_trimmed_search():

@@ -14,6 +14,7 @@ SLOPE_V = 0.04                  # M1 exponential, I = 10 uA at 0.5 V
 S_CORE, S_TRIM, S_DIST = 0.002, 0.003, -0.001
 LAMBDA = 0.004
 E_MIRROR = (0.002, -0.001, 0.0, 0.0005)
+E_RANGE = (0.004, -0.003, 0.0, 0.001)
 
 
 def e_code(code):
@@ -49,6 +50,11 @@ def main():
                                "iout0", "iout1", "iout2", "iout3"], distribution_rows)
     write("distribution_lambda.dat", ["v-sweep", "vout", "iout"],
           [(v, v, 10e-6 * (1 + LAMBDA * (v - 0.9))) for v in [0.4 + 0.01 * n for n in range(141)]])
+
+    # both ranges at code 8 and the corner's supply
+    low = [10e-6 * (1 + e_code(8)) * (1 + error) for error in E_MIRROR]
+    write("distribution_range.dat", ["range", "iout0", "iout1", "iout2", "iout3"],
+          [(0, *low), (1, *[current * (2 + error) for current, error in zip(low, E_RANGE)])])
 
     # noise: 3 pA own, 2 pA DAC, 1e-8 V/rtHz on VPB into 100 uS, gain 0.9
     write("noise.dat", ["vx", "core_vpb", "core_vpc", "trim_own", "trim_gm_vpb", "trim_gm_vpc",
