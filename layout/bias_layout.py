@@ -319,38 +319,58 @@ def draw_startup(layout):
     sheet = Sheet(layout, "bias_startup")
     x0 = 2.0
 
-    # nfets: release, kick, seed and drain
+    # nfets: release, kick, seed and drain, then the N pull-down and the PD
+    # inverter's nfet half a micron higher, so that their PD gate run clears
+    # the N gate run of kick and seed
     base = 6.0
     low = tracks_below(base, ["VSS", "N", "KICK", "DRAIN", "SEED", "VDD"])
     release = Mos(sheet, x0, base, "n", 5.0, 0.5, ["N", "VSS", "N"])
     kick = Mos(sheet, release.right + ISLAND_GAP, base, "n", 1.0, 1.0, ["KICK", "VSS", "DRAIN"])
     seed = Mos(sheet, kick.right + ISLAND_GAP, base, "n", 1.0, 1.0, ["VDD", "SEED"])
-    ring_n = (x0 - 1.0, min(low.values()) - 0.8, seed.right + 1.0, release.bar_top + 1.0)
+    hold = Mos(sheet, seed.right + ISLAND_GAP, base + 0.5, "n", 1.0, 1.0, ["N", "VSS"])
+    inv_n = Mos(sheet, hold.right + ISLAND_GAP, base + 0.5, "n", 1.0, 0.5, ["VSS", "PDB"])
+    ring_n = (x0 - 1.0, min(low.values()) - 0.8, inv_n.right + 1.0, release.bar_top + 1.0)
     tap_ring(sheet, *ring_n, "p")
 
-    # pull-up pfets in their own n-well
+    # the PD inverter's pfet in an n-well of its own, PDB on a track between
+    # the VSS track and the row
+    pd_tracks = dict(low, PDB=base)
+    inv_p = Mos(sheet, ring_n[2] + 3.0, base + 0.5, "p", 1.0, 0.5, ["PDB", "VDD"])
+    ring_i = (inv_p.x - 1.0, ring_n[1], inv_p.right + 1.0, inv_p.bar_top + 1.0)
+    tap_ring(sheet, *ring_i, "n")
+    sheet.box("nwell", ring_i[0] - 0.45, ring_i[1] - 0.45, ring_i[2] + 0.45, ring_i[3] + 0.45)
+
+    # pull-up pfets and the series cut in their own n-well, the cut a micron
+    # lower, so that its PD gate run clears the pull-up's gate run
     base_p = ring_n[3] + 4.5
     high = tracks_below(base_p, ["N", "VDD"])
-    pull = Mos(sheet, x0, base_p, "p", 0.55, 20.0, ["N", "PL", "VDD"])
-    ring_p = (x0 - 1.0, min(high.values()) - 0.8, pull.right + 1.0, pull.bar_top + 1.0)
+    pull = Mos(sheet, x0, base_p, "p", 0.55, 20.0, ["N", "PL", "PU"])
+    cut = Mos(sheet, pull.right + ISLAND_GAP, base_p - 1.0, "p", 1.0, 1.0, ["PU", "VDD"])
+    sheet.box("met1", pull.strips[-1] - STRIP / 2, base_p - 0.2, cut.strips[0] + STRIP / 2, base_p + 0.2)
+    ring_p = (x0 - 1.0, min(high.values()) - 0.8, cut.right + 1.0, pull.bar_top + 1.0)
     tap_ring(sheet, *ring_p, "n")
     sheet.box("nwell", ring_p[0] - 0.45, ring_p[1] - 0.45, ring_p[2] + 0.45, ring_p[3] + 0.45)
 
     # wiring
-    spines = Spines(sheet, ["SENSE", "KICK", "DRAIN", "SEED", "VSS", "N", "VDD"], max(seed.right, pull.right) + 3.0)
+    spines = Spines(sheet, ["SENSE", "KICK", "DRAIN", "SEED", "VSS", "N", "VDD", "PD", "PDB"],
+                    max(seed.right, cut.right) + 3.0)
     spines.strap([release, kick, seed], low)
     spines.gate([release], "SENSE")
     spines.gate([kick, seed], "N")
     spines.tie("VSS", ring_n[0], low["VSS"])
-    spines.strap([pull], high)
+    spines.strap([hold, inv_n, inv_p], pd_tracks)
+    spines.gate([hold, inv_n, inv_p], "PD")
+    spines.tie("VDD", ring_i[0], low["VDD"])
+    spines.strap([pull, cut], high)
     spines.gate([pull], "VSS")
+    spines.gate([cut], "PD")
     spines.tie("VDD", ring_p[0], high["VDD"])
 
     # fast-ramp lift on N
     cap = (spines.right + 4.0, ring_n[1], 10.0, 10.0)
     mim(sheet, *cap)
     spines.plates(cap, "N", "VDD")
-    spines.finish(["VDD", "VSS", "KICK", "SENSE", "SEED", "DRAIN"])
+    spines.finish(["VDD", "VSS", "KICK", "SENSE", "SEED", "DRAIN", "PD", "PDB"])
     return sheet
 
 
@@ -478,9 +498,26 @@ def draw_core(layout):
     points += [(mirror, p_tracks), (cascode, c_tracks)]
     gates += [(mirror[1:2], "VPB"), (cascode[1:-1], "VPC")]
 
+    # power-down: the VPB and VPC pull-ups in an n-well, the X pull-down in
+    # the substrate a micron higher, so that the PDB gate run clears its gate
+    d_nets = ["VSS", "X", "VDD", "VPB", "VPC"]
+    base = band_base(ring[3] + 1.5, d_nets)
+    d_tracks = tracks_below(base, d_nets)
+    lift = Mos(sheet, x0, base, "p", 1.0, 1.0, ["VPB", "VDD", "VPC"])
+    ring = (x0 - 1.0, min(d_tracks.values()) - 0.8, lift.right + 1.0, lift.bar_top + 1.0)
+    tap_ring(sheet, *ring, "n")
+    sheet.box("nwell", ring[0] - 0.45, ring[1] - 0.45, ring[2] + 0.45, ring[3] + 0.45)
+    rings.append(("VDD", ring, d_tracks))
+    sink = Mos(sheet, ring[2] + 3.0, base + 1.0, "n", 1.0, 1.0, ["X", "VSS"])
+    ring = (sink.x - 1.0, ring[1], sink.right + 1.0, sink.bar_top + 1.0)
+    tap_ring(sheet, *ring, "p")
+    rings.append(("VSS", ring, d_tracks))
+    points.append(([lift, sink], d_tracks))
+    gates += [([lift], "PDB"), ([sink], "PD")]
+
     # wiring
     right = max([outer[2]] + [box[2] for _, box, _ in rings])
-    spines = Spines(sheet, ["X", "VPB", "VPC", "AY", "AD", "VDD", "DZ", "D", "VSS", "Y"], right + 2.0)
+    spines = Spines(sheet, ["X", "VPB", "VPC", "AY", "AD", "VDD", "DZ", "D", "VSS", "Y", "PD", "PDB"], right + 2.0)
     for items, tracks in points:
         if isinstance(items[0], Mos):
             spines.strap(items, tracks)
@@ -498,7 +535,7 @@ def draw_core(layout):
     mim(sheet, *cd)
     spines.plates(cy, "VSS", "Y")
     spines.plates(cd, "DZ", "D")
-    spines.finish(["VDD", "VSS", "VPB", "VPC", "X", "Y", "D"])
+    spines.finish(["VDD", "VSS", "VPB", "VPC", "X", "Y", "D", "PD", "PDB"])
     return sheet
 
 
