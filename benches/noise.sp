@@ -6,11 +6,11 @@ noise: output current noise density at 100 kHz
 .include cells/bias_distribution.sp
 .include cells/dapple_bias.sp
 .include benches/fixture.sp
-.param code=8
+.param code=8 range=0
 
 vsupply   SRC    0   dc {vdd}  ac 1
 xfeed     SRC    VDD  supply_feed
-xdrive    TRIM0  TRIM1  TRIM2  TRIM3  PD  RANGE  pin_drive  code={code}  level={vdd}
+xdrive    TRIM0  TRIM1  TRIM2  TRIM3  PD  RANGE  pin_drive  code={code}  range={range}  level={vdd}
 xdut      VDD 0 PD RANGE TRIM0 TRIM1 TRIM2 TRIM3 IOUT0 IOUT1 IOUT2 IOUT3  dapple_bias
 vout0     IOUT0  0   0.9
 vout1     IOUT1  0   0.9
