@@ -23,5 +23,9 @@ op
 print v(xdut.x)
 let pair_pct = 200*(i(vout0) - i(vout3))/(i(vout0) + i(vout3))
 print pair_pct
+foreach k 0 1 2 3
+  let gate_gap_mv = 1000*(v(xdut.icas) - v(xdut.xdist.vc$k))
+  print gate_gap_mv
+end
 .endc
 .end

@@ -31,7 +31,7 @@ xvco3     VDD 0 BIAS3 OUT3  vco_ring  load=2
 
 .control
 set num_threads=1
-save v(xdut.x) v(IOUT0) v(IOUT1) v(IOUT2) v(IOUT3) v(OUT0) v(OUT1) v(OUT2) v(OUT3) i(vam0) i(vam1) i(vam2) i(vam3) v(VDD)
+save v(xdut.x) v(xdut.icas) v(xdut.xdist.vc0) v(xdut.xdist.vc1) v(xdut.xdist.vc2) v(xdut.xdist.vc3) v(IOUT0) v(IOUT1) v(IOUT2) v(IOUT3) v(OUT0) v(OUT1) v(OUT2) v(OUT3) i(vam0) i(vam1) i(vam2) i(vam3) v(VDD)
 op
 print v(xdut.x)
 let half = v(VDD)/2
@@ -48,6 +48,10 @@ foreach k 0 1 2 3
   let iout_ua = 1e6*iavg
   let v_iout = vavg
   print fosc_mhz iout_ua v_iout
+  let gap = v(xdut.icas) - v(xdut.xdist.vc$k)
+  meas tran gate_gap avg gap from=t_first to=t_last
+  let gate_gap_mv = 1000*gate_gap
+  print gate_gap_mv
 end
 .endc
 .end
