@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 BENCHES := trim supply psrr startup noise mismatch quiescent vco compliance loop model pushing \
             powerdown wake range range_mismatch range_vco
 
-.PHONY: setup typical test pytest signoff layout plots lock crossings margins datasheet-runs drift budget records clean
+.PHONY: setup typical test pytest signoff layout plots lock crossings margins datasheet-runs drift budget records antenna clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -102,3 +102,19 @@ records: layout
 	$(PYTHON) doc/records_model.py --model-command "$(RECORDS_MODEL)" \
 	  --mismatch-command "$(RECORDS_MISMATCH)" || status=1; \
 	exit $$status
+
+# once, outside CI: Magic's antenna check on each drawn cell. The feedback of
+# the extraction (the dummies' missing terminals) is cleared first, so the
+# count is the antenna check's alone.
+ANTENNA_CELLS := bias_core bias_startup
+
+antenna: layout
+	@mkdir -p build/antenna
+	@for cell in $(ANTENNA_CELLS); do \
+	  printf '%s\n' "gds read ../gds/$$cell.gds" "load $$cell" "select top cell" "extract do local" \
+	    "extract all" "feedback clear" "antennacheck debug" "antennacheck" \
+	    "puts \"$$cell antenna violations: [feedback count]\"" "quit -noprompt" > build/antenna/$$cell.tcl; \
+	  (cd build/antenna && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    $$cell.tcl > $$cell.log 2>&1) || exit 1; \
+	  grep 'antenna violations' build/antenna/$$cell.log || { echo "$$cell: no antenna result"; exit 1; }; \
+	done
