@@ -22,7 +22,9 @@ vout3     IOUT3  0   0.9
 * per pF of capacitance to VDD. The gate lines pull the output pairs' inner
 * nodes about 20 mV below VSS as they fall, and the output leakage decays
 * from 2.7 nA to 0.3 nA over the next 20 us, so the window starts 38 us
-* after PD.
+* after PD. The supply figure is good to about 0.5 nA: checked once with
+* method=gear at tt on commit 064e56b, supply_na 0.265 against 0.519 and
+* output_na 0.1402 against 0.1402.
 .tran 10n 60u 0 20n uic
 
 .control

@@ -20,7 +20,8 @@ vout3     IOUT3  0   0.9
 * The output currents return through VSS, so the source current holds the
 * core, start-up, trim and cascode bias legs alone.
 * No fast edge on an ideal source, so the default integration stays. Checked
-* once with method=gear at tt: idd_ua 39.635 against 39.636 at code 15.
+* once with method=gear at tt, code 15, on commit 064e56b: idd_ua 39.710
+* against 39.709.
 .tran 10n 30u 0 50n uic
 
 .control

@@ -26,7 +26,8 @@ xvco2     VDD 0 BIAS2 OUT2  vco_ring  load=2
 xvco3     VDD 0 BIAS3 OUT3  vco_ring  load=2
 
 * The fast edges are inside the rings, not on an ideal source. Checked once
-* with method=gear at tt: fosc_mhz 61.378 against 61.366, iout_ua 20.085 in both.
+* with method=gear at tt on commit 064e56b: fosc_mhz 61.371 against 61.385,
+* iout_ua 20.085 in both.
 .tran 20p 1.2u 0 50p
 
 .control

@@ -32,7 +32,8 @@ bt0       T0     0   v={ramp*1.62/vdd}
 .csparam range_high={range}
 
 * No fast edge on an ideal source, so the default integration stays. Checked
-* once with method=gear at tt: settle_us 4.846 against 4.858 (85 C, 1 us ramp).
+* once with method=gear at tt, 85 C, 1 us ramp, on commit 064e56b: settle_us
+* 4.472 against 4.406, and 4.128 against 4.123 with RANGE high.
 .tran 10n {ramp+50u} 0 50n uic
 
 .control

@@ -21,6 +21,9 @@ vout3     IOUT3  0   0.9
 bt0       T0     0   v={release}
 .csparam range_high={range}
 
+* PD falls in 1 ns through 1 kohm. Checked once with method=gear at tt,
+* 85 C, on commit 064e56b: settle_us 5.519 against 5.514 with RANGE low and
+* 5.274 against 5.253 with RANGE high.
 .tran 10n {release+30u} 0 50n uic
 
 .control

@@ -7,8 +7,14 @@ dapple-bias datasheet
 
 dapple-bias is a bias current reference and distribution macro on SKY130
 for the ring-oscillator VCOs of a frequency synthesizer. It sinks four 10 uA
-currents from one 1.62 to 1.98 V supply, over -20 to 85 C, and holds them
-against supply ripple from nearby logic.
+currents, or four 20 uA currents with RANGE high, from one 1.62 to 1.98 V
+supply, and holds them against supply ripple from nearby logic. With PD high
+it is powered down and draws only leakage.
+
+The trim code is chosen at 27 C, where it holds every output within 5% of
+10 uA at every corner. Over -20 to 85 C the output then follows the
+threshold of M1 and falls by about 21% (section 4.3), so a load must cover
+that drift, or the code must be chosen at the operating temperature.
 
 The reference is a threshold-referenced self-biased core. A feedback loop
 forces the reference current I through a res_high_po resistor R (57.5 kohm)
@@ -16,13 +22,15 @@ until I R equals the gate-source voltage of M1, a wide nfet_01v8 running a
 few kT/q above threshold, so I is close to Vth/R. A 4-bit trim DAC copies I
 from the core's cascoded pfet mirror, scaled by 0.76 + 0.03 code, into four
 wide-swing cascoded nfet mirrors. The output gate line is filtered by
-50 kohm and 10 pF. A start-up circuit kicks the core out of its zero-current
-state and then releases, leaving picoamperes behind.
+30 kohm, 10 pF and the gates of the output devices. A start-up circuit kicks
+the core out of its zero-current state and then releases, leaving
+picoamperes behind.
 
 2 Pins
 ======
 
-The macro has no enable and no power-down. Its pins are listed below.
+The pins of the macro are listed below. PD, RANGE and TRIM0..TRIM3 are
+static CMOS inputs without any pull, so each must be driven to VSS or VDD.
 
 .. list-table::
    :header-rows: 1
@@ -40,6 +48,14 @@ The macro has no enable and no power-down. Its pins are listed below.
      - ground
      - 0 V
      - ground and substrate
+   * - PD
+     - input
+     - VSS or VDD
+     - power-down when high
+   * - RANGE
+     - input
+     - VSS or VDD
+     - 10 uA outputs when low, 20 uA when high, static
    * - TRIM0..TRIM3
      - input
      - VSS or VDD
@@ -47,7 +63,11 @@ The macro has no enable and no power-down. Its pins are listed below.
    * - IOUT0..IOUT3
      - output
      - 0.4 V to VDD
-     - sink currents, 10 uA after trim
+     - sink currents, 10 uA (20 uA with RANGE high) after trim
+
+The output current is I_OUT = I (0.76 + 0.03 code) (1 + RANGE), with
+code = 8 TRIM3 + 4 TRIM2 + 2 TRIM1 + TRIM0. The code chosen at 27 C holds in
+both ranges.
 
 3 Operation
 ===========
@@ -65,16 +85,17 @@ half of M1's current. D therefore sits about 0.55 V above VPB, which leaves
 M2 room to run at 1.62 V with the high pfet_01v8 threshold.
 
 The core has two feedback loops. The main loop (Y, M2, X, M1) is
-compensated by 9.8 pF on Y and crosses unity near 1.9 MHz. The follower loop
-(D, follower, VPB, the pfet leg into D) is compensated by 7.2 pF from D to
-VDD in series with 7.4 kohm, and crosses unity near 2.6 MHz.
+compensated by 9.8 pF on Y and crosses unity at 1.95 MHz at tt (1.11 to
+3.28 MHz over the corners). The follower loop (D, follower, VPB, the pfet
+leg into D) is compensated by 7.2 pF from D to VDD in series with 7.4 kohm,
+and crosses unity at 2.63 MHz at tt (1.62 to 3.91 MHz). These crossovers
+come from the loop bench of the run named in section 9.
 
 3.2 Trim DAC
 ------------
 
-The output current is I_OUT = I (0.76 + 0.03 code), with
-code = 8 TRIM3 + 4 TRIM2 + 2 TRIM1 + TRIM0. Code 8 is nominal, code 0 gives
--24% and code 15 gives +21%. The fixed 76% leg and the 24% leg are single
+The trim DAC sets ITRIM = I (0.76 + 0.03 code). Code 8 is nominal, code 0
+gives -24% and code 15 gives +21%. The fixed 76% leg and the 24% leg are single
 devices, and the 12, 6 and 3% legs are series stacks of 2, 4 and 8 devices,
 because a narrow pfet_01v8 does not scale with width. Each switched leg is
 turned on and off at its cascode gate, which goes to VPC through an nfet or
@@ -82,7 +103,7 @@ to VDD through a pfet, so no switch carries leg current. An untrimmed 25%
 leg (ICAS) biases the output cascodes.
 
 The transfer at the typical corner and 27 C is listed below, from the trim
-bench of the run named in section 8.
+bench of the run named in section 9.
 
 .. list-table::
    :header-rows: 1
@@ -112,33 +133,82 @@ bench of the run named in section 8.
 The reference branch is a wide-swing cascode diode: ITRIM enters the drain
 of a 20/1 cascode above a 20/8 bottom device whose gate is on ITRIM. The
 output bottom devices (20/8, 160 um2 each, for matching and flicker noise)
-take their gate from ITRIM through R_f = 50 kohm, with C_f = 10 pF to VSS,
-a pole at 320 kHz. The cascode gate line is set by ICAS in a 1.5/14 diode and
+take their gate line VNB from ITRIM through R_f = 30 kohm, with C_f = 10 pF
+to VSS. The eight bottom gates on VNB add about 7 pF (0.89 pF each in
+saturation), so the filter's time constant is near 0.55 us, a pole near
+290 kHz. The cascode gate line VNC is set by ICAS in a 1.5/14 diode and
 carries 2 pF.
 
 3.4 Start-up
 ------------
 
-A pull-up of two long pfets and a 0.2 pF capacitor from VDD raise node N at
-power-up. While N is high, three nfets pull VPC (and through Rb, VPB) low,
+A pull-up of two long pfets, in series with a 1/1 pfet that PD turns off,
+and a 0.2 pF capacitor from VDD raise node N at power-up. While N is high, three nfets pull VPC (and through Rb, VPB) low,
 lift Y, and pull D low. Once X rises, a 10/0.5 nfet on X pulls N to VSS, and
 the three devices are off. The zero-current state is therefore not a DC
 solution of the macro.
 
 .. image:: plots/startup.png
 
+3.5 Power-down
+--------------
+
+With PD high every current path from VDD is cut by a device that is fully
+off, so the supply current is the leakage of off devices. The inverter that
+makes PDB sits in the start-up. The state of each block is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Block
+     - With PD high
+   * - bias_core
+     - X is pulled to VSS (1/1 nfet), so M1 and its half copy are off. VPB
+       and VPC are pulled to VDD (1/1 pfets on PDB), so both pfet legs and
+       every trim leg are off.
+   * - bias_startup
+     - the pull-up is cut by its series pfet and N is held at VSS, so the
+       kick, seed and drain devices are off
+   * - bias_trim
+     - nothing added, every leg is off with VPB and VPC at VDD
+   * - bias_distribution
+     - VNB and VNC are pulled to VSS (1/0.5 nfets), so both devices of every
+       output pair are off
+
+Leaving power-down is a start-up with the supply already up. N charges
+through the pull-up, the start-up kicks the core, and the outputs settle
+through the gate-line filter from 0 V. The switches do not load the running
+core, because each is off with its gate at its own source.
+
+3.6 Second range
+----------------
+
+Beside each output pair sits a second, identical pair (20/8 bottom, 20/1
+cascode). Its bottom gate is on VNB in both ranges, so the filter sees the
+same gates in both, and its cascode gate is switched. With RANGE high it
+goes to VNC through a transmission gate whose p-half is a pfet_01v8_lvt,
+because VNC sits near 1.05 V at ss, -20 C, where a pfet_01v8 half would not
+conduct. With RANGE low it goes to VSS through an nfet, and the second pair
+carries nothing. Each device carries 10 uA in both ranges, so the
+compliance, the saturation margins and the supply rejection of the second
+range are those of the first. The reference branch, the trim DAC and the
+quiescent current do not change with RANGE.
+
 4 Electrical characteristics
 ============================
 
 The rows of the specification are given below with each output held at
-0.9 V, at code 8 unless stated. The typical column is the tt corner (1.8 V,
-27 C). The worst column is the worst over the five corners, where the
-corners are tt, ss_cold (ss, 1.62 V, -20 C, passives high), ff_hot (ff,
-1.98 V, 85 C, passives low), ss_cold_rlow and ff_hot_rhigh (passives
-crossed). The core and start-up are simulated as extracted from their
-layout, with the wiring capacitance that Magic finds, and the trim DAC and
-distribution from their schematics. The source column says whether a figure
-comes from the transistors with the extracted core or from the error model.
+0.9 V, at code 8 with PD and RANGE low unless stated. The typical column is
+the tt corner (1.8 V, 27 C). The worst column is the worst over the five
+corners, where the corners are tt, ss_cold (ss, 1.62 V, -20 C, passives
+high), ff_hot (ff, 1.98 V, 85 C, passives low), ss_cold_rlow and
+ff_hot_rhigh (passives crossed). The core and start-up are simulated as
+extracted from their layout, with the wiring capacitance that Magic finds,
+and the trim DAC and distribution from their schematics with estimated wire
+loads. The source column says whether a figure comes from the transistors
+with the extracted core or from the error model. Every figure comes from the
+run named in section 9.
 
 .. list-table::
    :header-rows: 1
@@ -154,42 +224,42 @@ comes from the transistors with the extracted core or from the error model.
      - 9.5 to 10.5 uA
      - 10.04
      - 10.17
-     - ss_cold_rlow
+     - ss_cold_rlow (lowest 9.90 at ss_cold)
      - extracted core
    * - Output current at code 8, 27 C, driving a VCO
      - 7.85 to 13.8 uA
      - 10.04
      - 8.37
-     - ff_hot_rhigh (12.41 at ss_cold_rlow)
+     - ff_hot_rhigh (12.42 at ss_cold_rlow)
      - extracted core
    * - Output change over 1.62 to 1.98 V, codes 0, 8, 15
      - at most 2 %
      - 0.013
      - 0.017
-     - ff_hot
+     - ff_hot, code 8
      - extracted core
-   * - Supply sensitivity at 1 MHz
+   * - Supply sensitivity at 1 MHz, codes 0, 8, 15
      - at most 10 %/V
-     - 2.75
-     - 3.96
-     - ff_hot_rhigh
+     - 2.94 to 3.30
+     - 4.89
+     - ff_hot_rhigh, code 15
      - extracted core
    * - Start-up, 1 us and 1 ms ramps, -20 and 85 C
      - at most 10 us
-     - 4.94
-     - 6.43
+     - 4.47
+     - 5.62
      - ff_hot_rhigh, 1 us, 85 C
      - extracted core
    * - Output noise at 100 kHz (.noise estimate)
      - at most 10 pA/rtHz
-     - 4.54
-     - 5.17
+     - 4.28
+     - 4.83
      - ss_cold_rlow
      - extracted core
    * - Output pair mismatch sigma, before trim
      - at most 1.5 %
-     - 0.40
-     - 0.40
+     - 0.37
+     - 0.37
      - tt, 30 seeds
      - extracted core
    * - Quiescent current, codes 0 and 15
@@ -206,8 +276,8 @@ comes from the transistors with the extracted core or from the error model.
      - extracted core
    * - Core phase margin, both loops
      - at least 45 deg
-     - 74.7 and 77.4
-     - 68.8
+     - 74.7 and 77.1
+     - 68.6
      - ff_hot, follower loop
      - extracted core
    * - Least working supply, codes 0, 8 and 15 (own row)
@@ -216,10 +286,10 @@ comes from the transistors with the extracted core or from the error model.
      - 1.50
      - ss_cold_rlow
      - extracted core
-   * - Model against transistors, worst output
+   * - Model against transistors, worst output, both ranges
      - at most 2 %
-     - 0.032
-     - 0.107
+     - 0.033
+     - 0.106
      - ff_hot
      - model and extracted core
    * - Model's output current after its own trim search (own row)
@@ -231,7 +301,7 @@ comes from the transistors with the extracted core or from the error model.
    * - VCO pushing against a divider bias (stretch)
      - at most 0.5
      - 0.010
-     - 0.058
+     - 0.059
      - ss_cold_rlow
      - extracted core
 
@@ -488,22 +558,164 @@ dapple-bias model records, puts every trimmed output within 9.71 to
 10.24 uA, and the trim line is monotonic at every code and temperature, with
 DNL and INL below 0.27 LSB.
 
-5 Loads
-=======
+5 Power-down and second range
+=============================
+
+The two modes are judged by the project's own rows below, at every corner
+unless stated, with the core and start-up extracted and the trim DAC and
+distribution from their schematics, in the run named in section 9. The
+specification's rows of section 4 are held with PD and RANGE low. The
+power-down rows enter power-down from the running state and average over
+whole ripple periods from 38 to 48 us after PD rises, because the ripple
+drives displacement current through the macro's capacitance to VDD. The
+supply figure is good to about 0.5 nA (design notes, section 19). The wake
+starts from PD held high through the supply ramp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 15 13 11 25
+
+   * - Parameter
+     - Limit
+     - Typical
+     - Worst
+     - Worst at
+   * - Supply current with PD high, code 15, RANGE high (pd_supply)
+     - at most 20 nA
+     - 0.26
+     - 0.80
+     - ss_cold_rlow
+   * - Current into each output with PD high (pd_output)
+     - at most 1 nA
+     - 0.14
+     - 0.14
+     - tt
+   * - Wake from PD falling, -20 and 85 C, both ranges (pd_wake)
+     - at most 10 us
+     - 5.17 to 5.52
+     - 7.11
+     - ss_cold, 85 C, RANGE low
+   * - Output with RANGE high over RANGE low (range_ratio)
+     - 1.96 to 2.04
+     - 2.000
+     - 2.000
+     - every corner
+   * - Output change from 0.4 V to VDD, RANGE high (range_compliance)
+     - at most 2 %
+     - 0.048
+     - 0.118
+     - ff_hot
+   * - Output pair mismatch sigma, RANGE high (range_mismatch)
+     - at most 1.5 %
+     - 0.24
+     - 0.24
+     - tt, 30 seeds
+   * - Output at code 8, RANGE high, driving a VCO (range_function_typical)
+     - 19 to 21 uA
+     - 20.09
+     - 20.09
+     - tt only
+   * - The same at every corner, 27 C (range_function_corners)
+     - 15.7 to 27.6 uA
+     - 20.09
+     - 16.75
+     - ff_hot_rhigh (24.83 at ss_cold_rlow)
+   * - Start-up with RANGE high, both ramps, -20 and 85 C (range_startup)
+     - at most 10 us
+     - 4.13
+     - 5.31
+     - ff_hot_rhigh, 1 us, 85 C
+
+The range ratio is exactly 2 within the printed digits, because the trim
+DAC and the distribution are still simulated from their schematics, where the
+second pairs equal the first. Their mismatch is held by range_mismatch
+instead. With RANGE high each second cascode gate stays within 0.01 mV of
+VNC at the end of every wake, start-up and VCO run, against a bound of
+10 mV. The RANGE-high VCO load has input devices of twice the
+width (32/8), which keep IOUT at 0.574 V at ss_cold_rlow with 24.8 uA.
+
+The output noise at 100 kHz with RANGE high is 8.00 pA/rtHz at tt and
+9.05 pA/rtHz at worst (ss_cold_rlow), for twice the current, from
+``signoff sim signoff/dapple_bias.toml noise --at range=1 -j 4`` of
+2026-12-25 on commit 4a1f19f with the core and start-up extracted. The
+specification's noise row holds the 10 uA range.
+
+6 Application
+=============
+
+6.1 Loads
+---------
 
 Each output holds its current from 0.4 V up to VDD. The bench load is a
 five-stage current-starved ring VCO whose input diode is a 16/8
 pfet_01v8_lvt. It keeps IOUT at 0.58 V at ss_cold_rlow with 12.4 uA, and at
-0.87 V at tt, where the VCO runs at 32.7 MHz. A load that pulls an output
-below 0.4 V takes the output cascode out of saturation.
+0.87 V at tt, where the VCO runs at 32.7 MHz, in the vco bench of the run
+named in section 9. A load that pulls an output below 0.4 V takes the output
+cascode out of saturation.
 
-6 Area
+6.2 Supply below its range and brown-out
+----------------------------------------
+
+Below 1.62 V the macro is not specified. With the supply held at 1.0 or
+1.2 V the core may be off while the start-up stays engaged, and the outputs
+then sink a current set by the start-up rather than by R. The table below
+gives the mean of each output with PD low and with PD high. A system that
+must keep its VCOs off during a brown-out holds PD high until the supply is
+back within its range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 22 22 21
+
+   * - Corner
+     - VDD held
+     - Output, PD low (uA)
+     - Output, PD high (uA)
+     - V(X), PD low (V)
+   * - tt
+     - 1.0 V
+     - 1.08
+     - below 0.0001
+     - 0.008
+   * - tt
+     - 1.2 V
+     - 15.42
+     - below 0.0001
+     - 0.114
+   * - ff_hot
+     - 1.0 V
+     - 5.21
+     - 0.0001
+     - 0.051
+   * - ff_hot
+     - 1.2 V
+     - 10.10
+     - 0.0001
+     - 0.497
+   * - ss_cold_rlow
+     - 1.0 V
+     - 0.005
+     - below 0.0001
+     - 0.000
+   * - ss_cold_rlow
+     - 1.2 V
+     - 6.10
+     - below 0.0001
+     - 0.038
+
+At ff_hot and 1.2 V the core runs, and the outputs are near their value in
+range. These figures come from ``signoff sim benches/datasheet.toml brownout
+--corner ff_hot,ss_cold_rlow,tt -j 4`` of 2026-12-25, on the cells of commit
+4a1f19f with the core and start-up extracted, and are not rows of the
+sign-off.
+
+7 Area
 ======
 
 The core and the start-up are drawn, and their areas below are the bounding
 boxes of the drawn cells. The trim DAC and the distribution are not drawn
 yet, so their areas are estimates. The distribution is set by its two MIM
-capacitors (10 pF and 2 pF) with its devices under them, as in the core. The
+capacitors (10 pF and 2 pF) with its devices under and beside them. The
 trim DAC holds 36 pfet fingers of about 10 um and eight small switches in
 two rows beside a spine channel.
 
@@ -516,19 +728,20 @@ two rows beside a spine channel.
      - Contents
    * - bias_core
      - 9733 um2
-     - devices, resistors and the two MIM capacitors over them
+     - 11 transistors, 10 resistor segments and the two MIM capacitors over
+       them
    * - bias_startup
-     - 1347 um2
-     - five transistors and a 10 x 10 um MIM capacitor
+     - 1430 um2
+     - 10 transistors and a 10 x 10 um MIM capacitor
    * - bias_distribution (estimate)
-     - about 7,500 um2
-     - 71 x 71 um and 32 x 32 um MIM capacitors over ten nfets and the
+     - about 9,000 um2
+     - 71 x 71 um and 32 x 32 um MIM capacitors, 35 transistors and the
        filter resistor
    * - bias_trim (estimate)
      - about 3,500 um2
      - pfet legs in two rows, switches and spines
    * - macro (estimate)
-     - about 22,000 um2
+     - about 24,000 um2
      - the four blocks and their wiring
 
 In bias_core the devices stand in bands under the two MIM capacitors (9.8 pF
@@ -538,33 +751,70 @@ dummy at each row end, and their cascodes likewise. M1 and its half copy
 MS share one row in the order A B A A B A, between dummies. The eight
 segments of R lie in one row with a dummy segment at each end, beside Rb and
 Rz. M2 and the follower each sit in a p-well tied to its source, isolated by
-deep n-well with an n-well ring on VDD. Tap rings tie the substrate to VSS
-and the n-wells to VDD. Every net reaches a vertical met1 spine right of the
-devices, where the ports are labelled. The picture below shows bias_core
-(left) and bias_startup.
+deep n-well with an n-well ring on VDD. The power-down pull-ups of VPB and
+VPC and the pull-down of X stand in one more band above the pfet cascodes,
+still under the capacitors. Tap rings tie the substrate to VSS and the
+n-wells to VDD. Every net reaches a vertical met1 spine right of the
+devices, where the ports are labelled. In bias_startup the PD inverter and
+the N pull-down sit beside the kick, seed and drain devices, and the series
+cut beside the pull-up chain in its n-well. The picture below shows
+bias_core (left) and bias_startup.
 
 .. image:: plots/layout.png
 
 The picture is drawn from build/gds by ``doc/plots/layout_plot.py``
 (``make plots``). The areas come from ``signoff run signoff/bias_core.toml
--j 4`` of 2026-12-25 on commit b45d36b.
+-j 3``, the run named in section 9.
 
-7 Verification
+8 Verification
 ==============
 
-Every row of section 4 is a row of ``signoff run signoff/dapple_bias.toml``,
-run at all five corners, with 30 fixed mismatch seeds for the pair mismatch.
-The error model is one bench of that run: at each corner it takes its
-parameters from block simulations of the core, trim DAC and distribution,
-then compares itself with the whole macro at codes 8 and its chosen code,
-outputs at 0.4 V, 0.9 V and VDD, and supplies of 1.62 and 1.98 V. The drawn
-cells are checked by ``signoff run signoff/bias_core.toml``: zero DRC errors
-in KLayout's deck and in Magic's full rules, an LVS match of both cells, and
-the start-up row on the extracted core and start-up (6.43 us at worst,
-ff_hot_rhigh, 1 us ramp, 85 C, against at most 10 us). Nothing of the
-specification stands in signoff/pending.
+Every row of sections 4 and 5 is a row of ``signoff run
+signoff/dapple_bias.toml``, run at all five corners, with 30 fixed mismatch
+seeds for the two pair-mismatch rows. The error model is one bench of that
+run: at each corner it takes its parameters from block simulations of the
+core, trim DAC and distribution, then compares itself with the whole macro
+at code 8 and its chosen code, outputs at 0.4 V, 0.9 V and VDD, supplies of
+1.62 and 1.98 V, and with RANGE high at 0.9 V and the corner's supply. The
+drawn cells are checked by ``signoff run signoff/bias_core.toml``: zero DRC
+errors in KLayout's deck and in Magic's full rules, an LVS match of both
+cells, and the start-up row on the extracted core and start-up (5.62 us at
+worst, ff_hot_rhigh, 1 us ramp, 85 C, against at most 10 us).
 
-Three planted faults are built, each a patch applied to a copy of the
+Some checks were not run, and some blocks are not yet in their final form.
+They are listed below with the reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - Status
+   * - Antenna rules
+     - Not part of the sign-off's DRC. Magic's antenna check was run once
+       outside CI by ``make antenna`` on commit 4a1f19f and found 0
+       violations on bias_core and on bias_startup.
+   * - Metal and poly density
+     - Not run. The drawn cells are blocks of a macro that is not yet
+       assembled, and density belongs to the finished tile.
+   * - Wiring resistance
+     - Not extracted. The extraction carries capacitance only, because the
+       VSS wiring carries about 120 uA at most (40 uA of the blocks and four
+       20 uA outputs), so a few ohms of wire drop well under a millivolt.
+   * - P-well junctions of M2 and the follower
+     - Not extracted, since Magic extracts no well junctions. On the
+       schematic, estimates of 140 fF (X to VDD) and 110 fF (VPB to VDD)
+       lowered the supply sensitivity (design notes, section 17), so the
+       extracted core is the pessimistic case. A run with the junctions
+       added at the bench comes with the top cell.
+   * - Trim DAC and distribution
+     - Simulated from their schematics with estimated wire loads, until
+       they are drawn.
+   * - VDD routing over the core
+     - Not checked until the top cell is drawn. Capacitance from VDD to X
+       moves the supply sensitivity (design review, section 6).
+
+Four planted faults are built, each a patch applied to a copy of the
 project, and each must turn a passing item into a failing one. They are
 listed below.
 
@@ -576,24 +826,32 @@ listed below.
      - Slip
      - Caught by
    * - output mirror length
-     - output 3's bottom mirror device at l=7 instead of l=8
-     - iout_trimmed, output 3 at 11.0 uA at ss_cold_rlow
+     - output 3's first bottom mirror device at l=7 instead of l=8
+     - iout_trimmed
    * - trim DAC fixed leg
      - the 76% leg drawn with two of its three fingers, so about 51%
-     - model_trimmed, 8.04 uA at ff_hot_rhigh. model_agreement stayed at
-       0.08% there in a ``signoff sim`` of the model bench on a patched copy
+     - model_trimmed
+   * - pull-up cut on VSS
+     - the start-up's series cut pfet gated by VSS instead of PD, in the
+       schematic and the layout, so the pull-up fights the N pull-down in
+       power-down
+     - pd_supply, 334 nA at tt against 20 nA
    * - mirror finger on the other leg
      - the last finger of the pfet mirror into Y drawn on the leg into D
      - LVS of bias_core
 
-8 Revision
+The pull-up fault's figure comes from ``signoff sim
+signoff/dapple_bias.toml powerdown --corner tt`` on a patched copy of
+commit e641a82, with its layout rebuilt.
+
+9 Revision
 ==========
 
-This revision adds the error model, the signed error budget and the records
-of drift, trim linearity and mismatch. The figures of section 4, the model
-rows and the faults come from ``signoff run signoff/dapple_bias.toml -j 2``
-of 2026-12-25 on commit fbe1e65, which ended SIGNOFF PASS. The transistor
-rows are those of the earlier run on commit b45d36b, whose cells, layout and
-benches are the same, and the figures of the drawn cells come from
-``signoff run signoff/bias_core.toml -j 4`` on that commit, which ended
-SIGNOFF PASS. Sections 4.1 to 4.4 and 6 name their own runs.
+This revision adds the power-down pin PD and the second output range
+(RANGE), with their rows, and the psrr row at codes 0, 8 and 15. The figures
+of sections 3, 4, 5 and 6.1 come from ``signoff run
+signoff/dapple_bias.toml -j 6`` of 2026-12-25 on commit 064e56b, which ended
+SIGNOFF PASS, and the figures of the drawn cells from ``signoff run
+signoff/bias_core.toml -j 3`` on the same commit, which also ended SIGNOFF
+PASS. Sections 4.1 to 4.4 and 6.2, the noise with RANGE high in section 5,
+and the pull-up fault's figure in section 8 name their own runs.

@@ -232,3 +232,18 @@ noise deck starts from every node of the closed loop's solution. The bench
 then ran at all five corners on both netlists (``signoff sim
 signoff/dapple_bias.toml model`` with and without ``--schematic``), with
 model_agreement at most 0.107% on either.
+
+19 Output leakage still falling after power-down
+================================================
+
+The first powerdown bench averaged the output currents from 18 to 28 us after
+PD rose and read 0.31 nA at tt and at ff_hot alike, a figure that did not
+follow the corner and fell with time (2.7 nA over the first 8 us at ff_hot,
+on the schematic). As VNB and VNC fall, their gate capacitance pulls the
+inner nodes of the output pairs about 20 mV below VSS, and the cascodes
+sink current until the junctions bring those nodes back. The bench now
+averages from 38 to 48 us after PD, where the tail is 0.14 nA at every
+corner, against the 1 nA of pd_output. The supply figure in the same window
+is 0.27 to 0.80 nA and moves by about 0.25 nA between trapezoidal and gear
+integration, because the 10 mV ripple drives some 60 nA peak per pF of
+capacitance to VDD, so it is good to about 0.5 nA against 20 nA.

@@ -351,3 +351,141 @@ found, three on the drawn core and two on the error model.
        sign of either would move model_agreement by about 0.2% at most,
        below its 2%. The signs are held by the pytest cases of the model's
        equations instead.
+
+6 Review of the drawn core, the model and the documents
+=======================================================
+
+The landed macro with its drawn core and start-up, the model and the
+documents were run again and read by three reviewers who had no part in
+them. None found a serious fault in the circuit. The table gives the seven
+findings, what was done, and the run that covers each. Three of them belong
+to the drawing of the remaining blocks and the top cell, and stay open in
+signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 40
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - Supply sensitivity rests on a cancellation at X. Extra capacitance
+       from VDD to X of 0, 140, 280 and 560 fF gave 3.24, 2.98, 4.86 and
+       10.19 %/V at ff_hot, code 15, so VDD wiring over X, M2's p-well or R
+       in the top cell could break the row. The p-well junctions are not
+       extracted.
+     - major
+     - Open, with the top cell: VDD routing kept off the core or crossing it
+       above a VSS shield, an obstruction in the LEF, and one psrr run with
+       the estimated well junctions added at the bench.
+     - Not run yet. The top-cell row macro_sensitivity stands in
+       signoff/pending (macro_top). The psrr row now judges codes 0, 8 and
+       15 on the extracted core and start-up, 4.89 %/V at worst
+       (ff_hot_rhigh, code 15), in the run of section 8.
+   * - Supply sensitivity judged at code 8 and the corner's supply only,
+       while the worst is at code 15.
+     - minor
+     - The psrr bench runs codes 0, 8 and 15 at every corner. The 1.62 V
+       ff crossing stays in the crossings run.
+     - Run of section 8: supply_sensitivity 2.94 to 3.30 %/V at tt and
+       4.23, 4.42 and 4.89 %/V at ff_hot_rhigh for codes 0, 8 and 15.
+   * - Mirror rows keep one leg on the diffusion edge and on the outside,
+       and the cascode row is 4 um off the mirror's centroid.
+     - minor
+     - Open, with the drawing of the remaining blocks: the mirror in two
+       rows [Y D D Y] over [D Y Y D], dummy fingers on the same diffusion,
+       the cascode row centred.
+     - Not run yet. The mismatch row holds on today's layout, 0.37% at tt
+       in the run of section 8.
+   * - Core and start-up take 11,080 um2 with 2,100 um2 empty under the
+       plates.
+     - minor
+     - Open, with the top cell, which places the start-up's devices under
+       CY.
+     - Not run yet. bias_core is 9,733 um2 and bias_startup 1,430 um2 in
+       the run of section 8 (the start-up grew by 84 um2 for its power-down
+       devices).
+   * - Skipped checks and the temperature limit of the trim were not
+       written down, and several figures named no run.
+     - major
+     - The datasheet states the checks that were not run and why, the trim
+       temperature and the drift, and the run and commit of every figure.
+       Magic's antenna check runs once outside CI (``make antenna``).
+     - Datasheet sections 1, 8 and 9, read against the run of section 8.
+       ``make antenna`` on commit 4a1f19f: 0 antenna violations on
+       bias_core and on bias_startup.
+   * - The model bench's worst picks had no known-answer test.
+     - minor
+     - Both picks are measurement code (measure/worst.py) with known
+       answers, unequal values in both orders and garbled inputs.
+     - tests/test_measure_worst.py in pytest.
+   * - Outputs sink 5 to 6 uA with VDD held at 1.0 to 1.2 V, below the
+       supply range.
+     - minor
+     - A datasheet note. PD held high through a brown-out keeps the outputs
+       off.
+     - Datasheet section 6.2, from a brown-out run at 1.0 and 1.2 V with PD
+       low and high. pd_output, 0.14 nA at worst with PD high in the run of
+       section 8.
+
+7 Review of the plan for power-down, the second range and the drawn macro
+=========================================================================
+
+The plan for the two modes and for drawing the whole macro was read by one
+reviewer who had no part in it, working by hand calculation. No serious
+fault was found in power-down. The table gives the four findings. Two of
+them are mended in the circuit now, and two belong to the drawing of the
+trim DAC and the distribution.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 40
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - The RANGE transmission gate is off at ss_cold, where VNC sits at
+       1.03 to 1.09 V, so the second cascode gates charge through nanoamps
+       for tens of microseconds.
+     - serious
+     - The gate's p-half is a pfet_01v8_lvt (1/0.5), and every RANGE-high
+       bench prints V(VNC) less each second cascode gate.
+     - Run of section 8: pd_wake at most 7.11 us and range_startup at most
+       5.31 us at every corner and temperature. The gate difference stays
+       under 0.01 mV at the end of every wake, start-up and VCO run with
+       RANGE high, against 10 mV.
+   * - The locked function and start-up rows cannot hold 20 uA outputs,
+       and a 16/8 VCO diode would park IOUT below 0.5 V at 24.8 uA.
+     - serious
+     - The locked rows stay at RANGE low. The project adds
+       range_function_typical, range_function_corners and range_startup,
+       and the RANGE-high VCO load has twice the input widths.
+     - Run of section 8: 20.09 uA at tt, 16.75 to 24.83 uA over the
+       corners, IOUT at 0.574 V at ss_cold_rlow with 24.8 uA.
+   * - A 76% fixed leg cannot be made of whole 24% units.
+     - major
+     - Open, with the drawing of the trim DAC: three units in parallel with
+       a six-unit stack.
+     - Not run yet (trim_layout in signoff/pending).
+   * - C_f cannot cover the distribution array once it shrinks, and the
+       second pairs add gate capacitance to VNB.
+     - major
+     - R_f is set from the whole VNB capacitance now: 10 pF of C_f and
+       about 7 to 8 pF of eight bottom gates (0.89 pF each in saturation,
+       1.12 pF in triode) with 30 kohm, a time constant near 0.55 us. The
+       plate's placement is open with the drawing of the distribution.
+     - Run of section 8: startup 5.62 us and pd_wake 7.11 us at worst,
+       supply_sensitivity 4.89 %/V at worst. The placement is not run yet
+       (distribution_layout in signoff/pending).
+
+8 Runs of the power-down and second range
+=========================================
+
+The figures of sections 6 and 7 come from ``signoff run
+signoff/dapple_bias.toml -j 6`` and ``signoff run signoff/bias_core.toml
+-j 3`` of 2026-12-25 on commit 064e56b, with the core and start-up extracted
+from their layout and the trim DAC and distribution simulated from their
+schematics. Both ended SIGNOFF PASS. The gate capacitances of section 7 come
+from an operating point of the schematic at tt, read once while sizing R_f.
