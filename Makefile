@@ -64,9 +64,10 @@ margins:
 	done; \
 	grep '^row ' build/margins.log; exit $$status
 
-# once, outside CI: trim code steps and the ripple sweep on the drawn core
+# once, outside CI: trim code steps, the ripple sweep and the brown-out on the drawn core
 datasheet-runs: layout
 	signoff sim benches/datasheet.toml code_step --corner tt,ff_hot -j 2 --out build/code_step
+	signoff sim benches/datasheet.toml brownout --corner ff_hot,ss_cold_rlow,tt -j 2 --out build/brownout
 	signoff sim benches/datasheet.toml psrr_sweep -j 2 --out build/psrr_sweep
 	$(PYTHON) doc/plots/make_plots.py psrr_sweep
 
