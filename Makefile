@@ -102,3 +102,17 @@ records: layout
 	$(PYTHON) doc/records_model.py --model-command "$(RECORDS_MODEL)" \
 	  --mismatch-command "$(RECORDS_MISMATCH)" || status=1; \
 	exit $$status
+
+# once, outside CI: power-down and range changes, written to doc/records.rst,
+# on the drawn core and start-up or with MODES_NETLIST=schematic on every schematic
+MODES_NETLIST ?= drawn
+MODES_FLAGS   := $(if $(filter schematic,$(MODES_NETLIST)),--schematic)
+MODES_RUN     := $(strip signoff sim benches/modes.toml pd_ramp pd_midramp pd_toggle range_step $(MODES_FLAGS) -j 2 --out build/modes)
+
+.PHONY: modes
+modes: $(if $(filter drawn,$(MODES_NETLIST)),layout)
+	@case "$(MODES_NETLIST)" in drawn|schematic) ;; *) echo "MODES_NETLIST must be drawn or schematic" >&2; exit 2;; esac
+	@mkdir -p build && rm -rf build/modes
+	@$(MODES_RUN) > build/modes.log 2>&1; status=$$?; \
+	grep '^row ' build/modes.log; \
+	$(PYTHON) doc/plots/make_plots.py modes --command "$(MODES_RUN)" || status=1; exit $$status

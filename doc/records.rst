@@ -265,3 +265,64 @@ The largest difference is +0.0045% at ff_hot, 85 C.
 .. image:: plots/drift.png
 
 .. drift record ends
+
+3 Power-down and range changes
+==============================
+
+3.1 Method
+----------
+
+PD and RANGE are static pins (dapple-bias architecture, section 8), and the
+project's rows hold each of them at one level. The runs here change them
+while the supply ramps or the macro runs. The bench is as in the sign-off:
+the supply comes through its 5 ohm and 2 nH with 10 mV of ripple at 1 MHz,
+each output is held at 0.9 V, and the trim code is 8. Every pin is driven
+through 1 kohm. A pin that is high sits at the ideal source's voltage, so it
+rises with the supply ramp as a pin driven from logic on the same supply
+would, and PD and RANGE change with 1 ns edges. The transients use gear
+integration, because the default integration rings falsely after these
+edges. The four benches are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Bench
+     - Change
+     - Runs
+   * - pd_ramp
+     - PD high from the start of the supply ramp, released 20 us after its
+       end
+     - 1 us and 1 ms ramps, -20 and 85 C, both ranges
+   * - pd_midramp
+     - PD high from the start of the supply ramp, released when the source
+       is halfway up
+     - 1 us and 1 ms ramps, -20 and 85 C, both ranges
+   * - pd_toggle
+     - PD asserted from the running state at 20, 60 and 100 us and
+       released at 30, 70 and 101 us, after a 1 us ramp
+     - -20 and 85 C, both ranges
+   * - range_step
+     - RANGE toggled at 20 us, after a 1 us ramp, in each direction
+     - the corner's own temperature
+
+Each bench runs at the five corners of the specification. A wake runs from
+PD falling until each output stays within 1% of its final value, which is
+the mean over the last five ripple periods before PD is asserted again or
+the run ends. An output whose final current stays below 1 uA has not woken,
+and its run fails. The supply and output currents in power-down are the
+means over five whole ripple periods that end one period before the
+release. After a release halfway up the ramp, the settling is counted from
+the source ramp reaching 1.62 V, as in the start-up row. The wakes and that
+settling are held against the 10 us of the pd_wake and start-up rows. The
+other figures carry no limit.
+
+The run is started by ``make modes``, which writes section 3.2 and its plot.
+It simulates the core and start-up from their drawn layout, and with
+``MODES_NETLIST=schematic`` every block from its schematic netlist.
+
+3.2 Results
+-----------
+
+.. modes record begins, written by doc/plots/make_plots.py modes
+.. modes record ends

@@ -3,9 +3,11 @@
 # ---------------------------------------------------------------
 import argparse
 import datetime
+import itertools
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -18,9 +20,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from measure import settle, step, wake  # noqa: E402
 from measure.drift import (COLD, HOT, MODEL_TABLE, MODEL_TEMPERATURES, ROOM, TABLE_TEMPERATURES, at,  # noqa: E402
                            compare_model, read_model_table, read_sweep, summary)
-from measure.table import MeasureError  # noqa: E402
+from measure.table import MeasureError, read_table  # noqa: E402
 from measure.trim_choice import choose  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "dapple_bias" / "spec"
@@ -256,11 +259,11 @@ def model_section(sweeps):
     return list_table(widths, header, rows)
 
 
-def commit_words():
+def commit_words(plot="drift.png"):
     def git(*args):
         return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout
     commit = git("rev-parse", "--short", "HEAD").strip()
-    written = {RECORDS.relative_to(ROOT).as_posix(), (OUT / "drift.png").relative_to(ROOT).as_posix()}
+    written = {RECORDS.relative_to(ROOT).as_posix(), (OUT / plot).relative_to(ROOT).as_posix()}
     changed = [line[3:] for line in git("status", "--porcelain").splitlines() if line[3:] not in written]
     return f"commit {commit}" + (" with local changes" if changed else "")
 
@@ -377,13 +380,310 @@ def drift_record():
     return 1 if any(sweep.failure or sweep.model_failure for sweep in sweeps) else 0
 
 
+# ---------------------------------------------------------------
+# Mode-change record
+# ---------------------------------------------------------------
+
+MODES_RUN = ROOT / "build" / "modes" / "spec"
+MODES_CONFIG = ROOT / "benches" / "modes.toml"
+MODES_BEGIN = ".. modes record begins, written by doc/plots/make_plots.py modes\n"
+MODES_END = ".. modes record ends\n"
+WAKE_LIMIT_US = 10
+SURGE = 20e-9
+TEMPERATURES = [-20, 85]
+RAMPS = [1e-6, 1e-3]
+RAMP_WORDS = {1e-6: "1 us", 1e-3: "1 ms"}
+RANGE_WORDS = {0: "low", 1: "high"}
+
+
+def finals(path):
+    table = read_table(path, ["time"] + settle.OUTPUTS, min_rows=2)
+    return [settle.final_value(table["time"], table[name], 1e-6, 5) for name in settle.OUTPUTS]
+
+
+MODE_MEASURES = {
+    "pd_ramp": lambda path: wake.measure(path, 1e-6, 5, 1.0, 1.0),
+    "pd_midramp": lambda path: (settle.measure(path, 1e-6, 5, 1.0), finals(path)),
+    "pd_toggle": lambda path: wake.measure(path, 1e-6, 5, 1.0, 1.0),
+    "range_step": lambda path: step.measure(path, 1e-6, 5, 1.0, SURGE),
+}
+
+
+def mode_failure(error, folder):
+    found = [str(error).replace(f"{ROOT}/", "")]
+    for log in ("run.log", "post.log"):
+        path = folder / log
+        if path.is_file():
+            found += [line.strip() for line in path.read_text().splitlines() if "error" in line.lower()]
+    return "; ".join(dict.fromkeys(found))
+
+
+def mode_runs(bench):
+    """Figures of each run, or its error, keyed by corner and the values of its point in key order."""
+    config = tomllib.loads(MODES_CONFIG.read_text())
+    at = next(row.get("at", {}) for row in config["spec"] if row["figure"].startswith(bench + "."))
+    keys = sorted(at)
+    runs = {}
+    for corner in CORNERS:
+        for values in itertools.product(*(at[key] for key in keys)):
+            folder = MODES_RUN / bench / "_".join([corner] + [f"{key}_{value}" for key, value in zip(keys, values)])
+            try:
+                runs[(corner, *values)] = MODE_MEASURES[bench](folder / f"{bench}.dat")
+            except MeasureError as error:
+                runs[(corner, *values)] = MeasureError(mode_failure(error, folder))
+    return runs
+
+
+def failed(run):
+    return isinstance(run, MeasureError)
+
+
+def where(corner, **point):
+    words = [corner]
+    if "temp" in point:
+        words.append(f"{point['temp']} C")
+    if "ramp" in point:
+        words.append(f"{RAMP_WORDS[point['ramp']]} ramp")
+    if "range" in point:
+        words.append(f"RANGE {RANGE_WORDS[point['range']]}")
+    return ", ".join(words)
+
+
+def cell(run, figure, form):
+    return "failed" if failed(run) else format(figure(run), form)
+
+
+def held_section(runs):
+    # runs keyed (corner, ramp, range, temp); wake.measure gives (currents, wakes)
+    header = ["Corner", "Temp (C)", "Supply, 1 us ramp (nA)", "Supply, 1 ms ramp (nA)", "Output (nA)"]
+    header += [f"Wake, {RAMP_WORDS[ramp]}, RANGE {RANGE_WORDS[level]} (us)" for ramp in RAMPS for level in (0, 1)]
+    rows = []
+    for corner, temperature in itertools.product(CORNERS, TEMPERATURES):
+        row = [corner, str(temperature)]
+        for ramp in RAMPS:
+            pair = [runs[corner, ramp, level, temperature] for level in (0, 1)]
+            row.append("failed" if any(map(failed, pair)) else f"{max(1e9 * run[0][0] for run in pair):.3f}")
+        group = [runs[corner, ramp, level, temperature] for ramp in RAMPS for level in (0, 1)]
+        row.append("failed" if any(map(failed, group)) else f"{max(1e9 * max(run[0][1:]) for run in group):.4f}")
+        row += [cell(run, lambda run: 1e6 * max(run[1][0][1]), ".2f") for run in group]
+        rows.append(row)
+    return list_table([12, 8, 11, 11, 10, 12, 12, 12, 12], header, rows)
+
+
+def midramp_section(runs):
+    header = ["Corner", "Temp (C)"]
+    header += [f"Settle, {RAMP_WORDS[ramp]}, RANGE {RANGE_WORDS[level]} (us)" for ramp in RAMPS for level in (0, 1)]
+    rows = []
+    for corner, temperature in itertools.product(CORNERS, TEMPERATURES):
+        row = [corner, str(temperature)]
+        row += [cell(runs[corner, ramp, level, temperature], lambda run: max(run[0]), ".2f")
+                for ramp in RAMPS for level in (0, 1)]
+        rows.append(row)
+    return list_table([16, 10, 18, 18, 18, 18], header, rows)
+
+
+def toggle_section(runs):
+    # runs keyed (corner, range, temp)
+    header = ["Corner", "Temp (C)"]
+    header += [f"RANGE {RANGE_WORDS[level]}, wake {number} (us)" for level in (0, 1) for number in (1, 2, 3)]
+    rows = []
+    for corner, temperature in itertools.product(CORNERS, TEMPERATURES):
+        row = [corner, str(temperature)]
+        for level in (0, 1):
+            run = runs[corner, level, temperature]
+            row += ["failed"] * 3 if failed(run) else [f"{1e6 * max(times):.2f}" for _, times in run[1]]
+        rows.append(row)
+    return list_table([14, 8, 13, 13, 13, 13, 13, 13], header, rows)
+
+
+def step_section(runs):
+    # runs keyed (corner, range), the range it starts from
+    header = ["Corner", "RANGE", "Start (uA)", "Final (uA)", "Disturbance (%)",
+              f"After {SURGE * 1e9:.0f} ns (%)", "Settle (us)"]
+    rows = []
+    for corner, level in itertools.product(CORNERS, (0, 1)):
+        run = runs[corner, level]
+        row = [corner, f"{RANGE_WORDS[level]} to {RANGE_WORDS[1 - level]}"]
+        if failed(run):
+            rows.append(row + ["failed"] * 5)
+            continue
+        row += [f"{1e6 * np.mean([output['start'] for output in run]):.3f}",
+                f"{1e6 * np.mean([output['final'] for output in run]):.3f}",
+                f"{step.largest(np.array([output['disturbance_pct'] for output in run])):+.0f}",
+                f"{step.largest(np.array([output['excursion_pct'] for output in run])):+.1f}",
+                f"{max(output['settle_us'] for output in run):.2f}"]
+        rows.append(row)
+    return list_table([15, 14, 11, 11, 13, 13, 11], header, rows)
+
+
+def failures(runs, bench):
+    lines = []
+    for key, run in runs.items():
+        if failed(run):
+            lines.append(f"* {bench} at {' '.join(map(str, key))}: {run}")
+    return lines
+
+
+def wake_summary(held, toggle):
+    wakes = []
+    for (corner, ramp, level, temperature), run in held.items():
+        if not failed(run):
+            wakes.append((1e6 * max(run[1][0][1]), where(corner, temp=temperature, ramp=ramp, range=level)
+                          + ", held through the ramp"))
+    for (corner, level, temperature), run in toggle.items():
+        if not failed(run):
+            for number, (_, times) in enumerate(run[1], start=1):
+                wakes.append((1e6 * max(times), where(corner, temp=temperature, range=level) + f", wake {number}"))
+    spread = max([1e9 * (max(run[1][k][1]) - min(run[1][k][1]))
+                  for run in list(held.values()) + list(toggle.values()) if not failed(run)
+                  for k in range(len(run[1]))], default=0)
+    return wakes, spread
+
+
+def paragraph(*sentences):
+    return textwrap.wrap(" ".join(sentences), width=78, break_on_hyphens=False) + [""]
+
+
+def modes_text(command, made, netlist):
+    held, midramp = mode_runs("pd_ramp"), mode_runs("pd_midramp")
+    toggle, steps = mode_runs("pd_toggle"), mode_runs("range_step")
+    commit = commit_words("range_step.png")
+    if netlist == "schematic":
+        lines = paragraph(f"These figures come from ``{command}`` of {made} on {commit}.",
+                          "They come from the schematic netlist of every block, the core and start-up included,"
+                          " and not from the drawn layout. A run of ``make modes`` replaces them with figures on"
+                          " the drawn core and start-up.")
+    else:
+        lines = paragraph(f"These figures come from ``{command}`` of {made} on {commit}, with the core and"
+                          " start-up simulated from their drawn layout.")
+
+    wakes, spread = wake_summary(held, toggle)
+    over = [(value, place) for value, place in wakes if value > WAKE_LIMIT_US]
+    if wakes:
+        longest = max(wakes)
+        together = ("together (within 0.1 ns)" if spread < 0.1 else f"within {spread:.1f} ns of each other")
+        verdict = "none exceeds" if not over else f"{len(over)} exceed"
+        lines += paragraph(f"The four outputs of every run wake {together}, and each table gives the worst of"
+                           f" them. Of the {len(wakes)} wakes measured, {verdict} the {WAKE_LIMIT_US} us of"
+                           f" pd_wake. The longest is {longest[0]:.2f} us ({longest[1]}).")
+    for value, place in over:
+        lines.append(f"* {value:.2f} us at {place}")
+    if over:
+        lines.append("")
+
+    # held through the ramp
+    lines += paragraph("The supply and output currents with PD held high through the supply ramp, and the"
+                       " wake after its release, are given below. The supply current is the larger of the two"
+                       " ranges, and the output current the largest of both ramps, both ranges and the four"
+                       " outputs.")
+    lines += held_section(held) + [""]
+    measured = [(1e9 * run[0][0], where(key[0], temp=key[3], ramp=key[1], range=key[2]))
+                for key, run in held.items() if not failed(run)]
+    if measured:
+        largest_supply = max(measured)
+        lines += paragraph(f"The largest supply current in power-down is {largest_supply[0]:.3f} nA"
+                           f" ({largest_supply[1]}).")
+
+    # released halfway up the ramp
+    lines += paragraph("With PD released halfway up the supply ramp, the settling time counted from the source"
+                       " ramp reaching 1.62 V is given below.")
+    lines += midramp_section(midramp) + [""]
+    running = [1e6 * value for run in midramp.values() if not failed(run) for value in run[1]]
+    settled = [(max(run[0]), where(key[0], temp=key[3], ramp=key[1], range=key[2]))
+               for key, run in midramp.items() if not failed(run)]
+    if settled:
+        longest = max(settled)
+        lines += paragraph(f"The longest settling is {longest[0]:.2f} us ({longest[1]}). After the 1 ms ramp"
+                           " the outputs have settled before the source reaches 1.62 V wherever the figure is"
+                           f" zero. Every output ends between {min(running):.2f} and {max(running):.2f} uA,"
+                           " so no core was left off.")
+
+    # toggled while running
+    lines += paragraph("The wakes after power-down entered from the running state are given below, in the"
+                       " order of the three releases. The third follows a power-down of 1 us.")
+    lines += toggle_section(toggle) + [""]
+
+    # RANGE changed while running
+    lines += paragraph("The response to RANGE changing while running is given below. Start and final are the"
+                       " means of the four outputs. The disturbance is the largest excursion beyond both the"
+                       " starting and the final current, over the final current, and is negative below them. It"
+                       " is set by a surge of a few ns through the switched cascode gates into the 0.9 V"
+                       f" source. Its peak lasts about 2 ns and depends on the time step, so the next column"
+                       f" leaves out the first {SURGE * 1e9:.0f} ns. The settling time runs from the RANGE edge"
+                       " until each output stays within 1% of its final current.")
+    lines += step_section(steps) + [""]
+    lines.append(".. image:: plots/range_step.png")
+
+    failed_lines = (failures(held, "pd_ramp") + failures(midramp, "pd_midramp") + failures(toggle, "pd_toggle")
+                    + failures(steps, "range_step"))
+    if failed_lines:
+        lines += [""] + paragraph("These runs gave no figures:") + failed_lines
+    return lines, steps, bool(failed_lines or over)
+
+
+def range_step_plot(steps, source):
+    figure, panels = plt.subplots(2, 1, figsize=(5.6, 5.6), dpi=100, sharex=True)
+    for panel, level, corner_of_legend in zip(panels, (0, 1), ("lower right", "upper right")):
+        for number, corner in enumerate(CORNERS):
+            if failed(steps[corner, level]):
+                continue
+            folder = MODES_RUN / "range_step" / f"{corner}_range_{level}"
+            rows = read_table(folder / "range_step.dat", ["time", "t0", "iout0"], min_rows=2)
+            panel.plot(1e6 * (rows["time"] - rows["t0"]), 1e6 * rows["iout0"], color=f"C{number}", label=corner)
+        panel.set_xlim(-0.5, 5)
+        panel.set_ylim(0, 33)
+        panel.set_ylabel("IOUT0 (uA)")
+        panel.set_title(f"RANGE {RANGE_WORDS[level]} to {RANGE_WORDS[1 - level]}, code 8", fontsize=9)
+        panel.grid(alpha=0.3)
+        panel.legend(fontsize=6, loc=corner_of_legend)
+    panels[1].set_xlabel("time from the RANGE edge (us)")
+    figure.suptitle("Output current after a RANGE change; the surge of the first few ns leaves the axes",
+                    fontsize=9)
+    figure.text(0.01, 0.005, source, fontsize=5, color="0.4", wrap=True)
+    figure.tight_layout(rect=(0, 0.035, 1, 1))
+    figure.savefig(OUT / "range_step.png")
+
+
+def run_netlist():
+    values = MODES_RUN / "values.csv"
+    if not values.is_file():
+        sys.exit(f"make_plots: {values} is missing; run 'make modes' first")
+    names = {line.rsplit(",", 1)[-1].strip() for line in values.read_text().splitlines()[1:] if line.strip()}
+    if len(names) != 1:
+        sys.exit(f"make_plots: {values} mixes netlists {sorted(names)}")
+    return names.pop(), datetime.date.fromtimestamp(values.stat().st_mtime)
+
+
+def modes_record(command):
+    netlist, made = run_netlist()
+    lines, steps, bad = modes_text(command, made, netlist)
+
+    text = RECORDS.read_text()
+    pattern = re.escape(MODES_BEGIN) + ".*?" + re.escape(MODES_END)
+    if len(re.findall(pattern, text, re.DOTALL)) != 1:
+        sys.exit(f"make_plots: {RECORDS} must hold the modes record markers once")
+    body = MODES_BEGIN + "\n" + "\n".join(lines) + "\n\n" + MODES_END
+    RECORDS.write_text(re.sub(pattern, lambda _: body, text, flags=re.DOTALL))
+
+    range_step_plot(steps, f"{command} of {made} on {commit_words('range_step.png')}, {netlist} netlist")
+    for line in lines:
+        if line and not line.startswith((" ", ".. ")):
+            print(line)
+    return 1 if bad else 0
+
+
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(prog="make_plots.py")
-    parser.add_argument("plots", nargs="?", choices=["signoff", "psrr_sweep", "drift"], default="signoff",
-                        help="curves of the sign-off run (default), of the ripple sweep, or the drift record")
+    parser.add_argument("plots", nargs="?", choices=["signoff", "psrr_sweep", "drift", "modes"], default="signoff",
+                        help="curves of the sign-off run (default), of the ripple sweep, the drift or the modes record")
     parser.add_argument("--note", help="added to the run named on each plot")
+    parser.add_argument("--command", help="the command of the modes run, named in its record")
     args = parser.parse_args()
 
+    if args.plots == "modes":
+        if not args.command:
+            parser.error("modes needs --command")
+        sys.exit(modes_record(args.command))
     if args.plots == "psrr_sweep":
         psrr_sweep(args.note)
         sys.exit(0)

@@ -1,0 +1,47 @@
+pd_ramp: power-down held through the supply ramp, then released
+
+.include cells/bias_core.sp
+.include cells/bias_startup.sp
+.include cells/bias_trim.sp
+.include cells/bias_distribution.sp
+.include cells/dapple_bias.sp
+.include benches/fixture.sp
+.include benches/mode_drive.sp
+.param code=8 ramp=1u range=0
+.param release={ramp+20u}
+
+vsupply   SRC    0   pwl(0 0 {ramp} {vdd})
+xfeed     SRC    VDD  supply_feed
+vpdlogic  PDLOGIC     0  pwl(0 1 {release} 1 {release+1n} 0)
+vrgelogic RANGELOGIC  0  {range}
+xdrive    SRC  PDLOGIC  RANGELOGIC  TRIM0  TRIM1  TRIM2  TRIM3  PD  RANGE  mode_drive  code={code}
+xdut      VDD 0 PD RANGE TRIM0 TRIM1 TRIM2 TRIM3 IOUT0 IOUT1 IOUT2 IOUT3  dapple_bias
+vout0     IOUT0  0   0.9
+vout1     IOUT1  0   0.9
+vout2     IOUT2  0   0.9
+vout3     IOUT3  0   0.9
+
+* The 1 ns PD edge reaches the outputs through the gate-line switches, so
+* gear is used.
+.options method=gear
+.tran 10n {release+40u} 0 50n uic
+
+.control
+set num_threads=1
+save v(pdlogic) v(xdut.x) i(vsupply) i(vout0) i(vout1) i(vout2) i(vout3)
+run
+let last = length(time) - 1
+let x_end = v(xdut.x)[last]
+print x_end
+
+let pd = v(pdlogic)
+let idd = -i(vsupply)
+let iout0 = -i(vout0)
+let iout1 = -i(vout1)
+let iout2 = -i(vout2)
+let iout3 = -i(vout3)
+set wr_singlescale
+set wr_vecnames
+wrdata pd_ramp.dat pd idd iout0 iout1 iout2 iout3
+.endc
+.end

@@ -1,0 +1,53 @@
+pd_toggle: wake from power-down entered while running, three times
+
+.include cells/bias_core.sp
+.include cells/bias_startup.sp
+.include cells/bias_trim.sp
+.include cells/bias_distribution.sp
+.include cells/dapple_bias.sp
+.include benches/fixture.sp
+.include benches/mode_drive.sp
+.param code=8 range=0
+
+* two full power-downs of 10 us, then a 1 us pulse
+.param enter1=20u leave1=30u enter2=60u leave2=70u enter3=100u leave3=101u stop=131u
+
+vsupply   SRC    0   pwl(0 0 1u {vdd})
+xfeed     SRC    VDD  supply_feed
+vpdlogic  PDLOGIC  0  pwl(0 0 {enter1} 0 {enter1+1n} 1 {leave1} 1 {leave1+1n} 0
++                       {enter2} 0 {enter2+1n} 1 {leave2} 1 {leave2+1n} 0
++                       {enter3} 0 {enter3+1n} 1 {leave3} 1 {leave3+1n} 0)
+vrgelogic RANGELOGIC  0  {range}
+xdrive    SRC  PDLOGIC  RANGELOGIC  TRIM0  TRIM1  TRIM2  TRIM3  PD  RANGE  mode_drive  code={code}
+xdut      VDD 0 PD RANGE TRIM0 TRIM1 TRIM2 TRIM3 IOUT0 IOUT1 IOUT2 IOUT3  dapple_bias
+vout0     IOUT0  0   0.9
+vout1     IOUT1  0   0.9
+vout2     IOUT2  0   0.9
+vout3     IOUT3  0   0.9
+
+* The 1 ns PD edges reach the outputs through the gate-line switches, so
+* gear is used. Checked once at tt, -20 C, RANGE low: the default
+* integration gives wakes of 5.64, 5.52 and 5.27 us against 5.01, 5.01 and
+* 4.99 us with gear.
+.options method=gear
+.tran 10n {stop} 0 20n uic
+
+.control
+set num_threads=1
+save v(pdlogic) v(xdut.x) i(vsupply) i(vout0) i(vout1) i(vout2) i(vout3)
+run
+let last = length(time) - 1
+let x_end = v(xdut.x)[last]
+print x_end
+
+let pd = v(pdlogic)
+let idd = -i(vsupply)
+let iout0 = -i(vout0)
+let iout1 = -i(vout1)
+let iout2 = -i(vout2)
+let iout3 = -i(vout3)
+set wr_singlescale
+set wr_vecnames
+wrdata pd_toggle.dat pd idd iout0 iout1 iout2 iout3
+.endc
+.end
