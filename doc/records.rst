@@ -325,4 +325,396 @@ It simulates the core and start-up from their drawn layout, and with
 -----------
 
 .. modes record begins, written by doc/plots/make_plots.py modes
+
+These figures come from ``signoff sim benches/modes.toml pd_ramp pd_midramp
+pd_toggle range_step --schematic -j 2 --out build/modes`` of 2026-12-25 on
+commit c6dee09. They come from the schematic netlist of every block, the core
+and start-up included, and not from the drawn layout. A run of ``make modes``
+replaces them with figures on the drawn core and start-up.
+
+The four outputs of every run wake together (within 0.1 ns), and each table
+gives the worst of them. Of the 100 wakes measured, none exceeds the 10 us of
+pd_wake. The longest is 6.72 us (ss_cold, 85 C, 1 us ramp, RANGE low, held
+through the ramp).
+
+The supply and output currents with PD held high through the supply ramp, and
+the wake after its release, are given below. The supply current is the larger
+of the two ranges, and the output current the largest of both ramps, both
+ranges and the four outputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 11 11 10 12 12 12 12
+
+   * - Corner
+     - Temp (C)
+     - Supply, 1 us ramp (nA)
+     - Supply, 1 ms ramp (nA)
+     - Output (nA)
+     - Wake, 1 us, RANGE low (us)
+     - Wake, 1 us, RANGE high (us)
+     - Wake, 1 ms, RANGE low (us)
+     - Wake, 1 ms, RANGE high (us)
+   * - tt
+     - -20
+     - 0.066
+     - 0.067
+     - 0.0019
+     - 5.07
+     - 4.79
+     - 5.07
+     - 4.79
+   * - tt
+     - 85
+     - 0.782
+     - 0.751
+     - 0.0936
+     - 5.40
+     - 5.11
+     - 5.39
+     - 5.10
+   * - ss_cold
+     - -20
+     - 0.057
+     - 0.058
+     - 0.0018
+     - 6.54
+     - 6.27
+     - 6.53
+     - 6.27
+   * - ss_cold
+     - 85
+     - 0.490
+     - 0.473
+     - 0.0728
+     - 6.72
+     - 6.42
+     - 6.72
+     - 6.42
+   * - ff_hot
+     - -20
+     - 0.080
+     - 0.080
+     - 0.0019
+     - 4.03
+     - 3.78
+     - 4.03
+     - 3.78
+   * - ff_hot
+     - 85
+     - 1.300
+     - 1.226
+     - 0.1215
+     - 4.36
+     - 4.10
+     - 4.34
+     - 4.08
+   * - ss_cold_rlow
+     - -20
+     - 0.057
+     - 0.058
+     - 0.0018
+     - 4.67
+     - 4.44
+     - 4.67
+     - 4.44
+   * - ss_cold_rlow
+     - 85
+     - 0.496
+     - 0.476
+     - 0.0728
+     - 4.84
+     - 4.57
+     - 4.84
+     - 4.57
+   * - ff_hot_rhigh
+     - -20
+     - 0.080
+     - 0.080
+     - 0.0019
+     - 5.86
+     - 5.57
+     - 5.86
+     - 5.57
+   * - ff_hot_rhigh
+     - 85
+     - 1.278
+     - 1.222
+     - 0.1215
+     - 6.29
+     - 5.92
+     - 6.27
+     - 5.89
+
+The largest supply current in power-down is 1.300 nA (ff_hot, 85 C, 1 us ramp,
+RANGE low).
+
+With PD released halfway up the supply ramp, the settling time counted from
+the source ramp reaching 1.62 V is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 18 18 18 18
+
+   * - Corner
+     - Temp (C)
+     - Settle, 1 us, RANGE low (us)
+     - Settle, 1 us, RANGE high (us)
+     - Settle, 1 ms, RANGE low (us)
+     - Settle, 1 ms, RANGE high (us)
+   * - tt
+     - -20
+     - 4.46
+     - 4.22
+     - 0.00
+     - 0.00
+   * - tt
+     - 85
+     - 4.75
+     - 4.48
+     - 0.00
+     - 0.00
+   * - ss_cold
+     - -20
+     - 5.20
+     - 4.90
+     - 0.00
+     - 0.00
+   * - ss_cold
+     - 85
+     - 5.63
+     - 5.34
+     - 0.00
+     - 0.00
+   * - ff_hot
+     - -20
+     - 3.71
+     - 3.49
+     - 0.00
+     - 0.00
+   * - ff_hot
+     - 85
+     - 3.99
+     - 3.72
+     - 0.00
+     - 0.00
+   * - ss_cold_rlow
+     - -20
+     - 3.66
+     - 3.43
+     - 0.00
+     - 0.00
+   * - ss_cold_rlow
+     - 85
+     - 3.96
+     - 3.69
+     - 0.00
+     - 0.00
+   * - ff_hot_rhigh
+     - -20
+     - 5.48
+     - 5.20
+     - 0.00
+     - 0.00
+   * - ff_hot_rhigh
+     - 85
+     - 5.80
+     - 5.52
+     - 0.00
+     - 0.00
+
+The longest settling is 5.80 us (ff_hot_rhigh, 85 C, 1 us ramp, RANGE low).
+After the 1 ms ramp the outputs have settled before the source reaches 1.62 V
+wherever the figure is zero. Every output ends between 7.35 and 26.96 uA, so
+no core was left off.
+
+The wakes after power-down entered from the running state are given below, in
+the order of the three releases. The third follows a power-down of 1 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 13 13 13 13 13 13
+
+   * - Corner
+     - Temp (C)
+     - RANGE low, wake 1 (us)
+     - RANGE low, wake 2 (us)
+     - RANGE low, wake 3 (us)
+     - RANGE high, wake 1 (us)
+     - RANGE high, wake 2 (us)
+     - RANGE high, wake 3 (us)
+   * - tt
+     - -20
+     - 5.01
+     - 5.01
+     - 4.99
+     - 4.74
+     - 4.74
+     - 4.72
+   * - tt
+     - 85
+     - 5.30
+     - 5.30
+     - 5.27
+     - 5.01
+     - 5.01
+     - 4.97
+   * - ss_cold
+     - -20
+     - 6.45
+     - 6.45
+     - 6.41
+     - 6.20
+     - 6.20
+     - 6.17
+   * - ss_cold
+     - 85
+     - 6.60
+     - 6.60
+     - 6.55
+     - 6.33
+     - 6.33
+     - 6.29
+   * - ff_hot
+     - -20
+     - 3.96
+     - 3.96
+     - 3.94
+     - 3.73
+     - 3.73
+     - 3.71
+   * - ff_hot
+     - 85
+     - 4.25
+     - 4.25
+     - 4.22
+     - 3.99
+     - 3.99
+     - 3.96
+   * - ss_cold_rlow
+     - -20
+     - 4.54
+     - 4.53
+     - 4.50
+     - 4.33
+     - 4.33
+     - 4.29
+   * - ss_cold_rlow
+     - 85
+     - 4.65
+     - 4.65
+     - 4.61
+     - 4.42
+     - 4.42
+     - 4.38
+   * - ff_hot_rhigh
+     - -20
+     - 5.79
+     - 5.79
+     - 5.77
+     - 5.53
+     - 5.53
+     - 5.51
+   * - ff_hot_rhigh
+     - 85
+     - 6.18
+     - 6.18
+     - 6.14
+     - 5.81
+     - 5.80
+     - 5.76
+
+The response to RANGE changing while running is given below. Start and final
+are the means of the four outputs. The disturbance is the largest excursion
+beyond both the starting and the final current, over the final current, and is
+negative below them. It is set by a surge of a few ns through the switched
+cascode gates into the 0.9 V source. Its peak lasts about 2 ns and depends on
+the time step, so the next column leaves out the first 20 ns. The settling
+time runs from the RANGE edge until each output stays within 1% of its final
+current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 14 11 11 13 13 11
+
+   * - Corner
+     - RANGE
+     - Start (uA)
+     - Final (uA)
+     - Disturbance (%)
+     - After 20 ns (%)
+     - Settle (us)
+   * - tt
+     - low to high
+     - 10.042
+     - 20.083
+     - +182
+     - +17.0
+     - 2.18
+   * - tt
+     - high to low
+     - 20.083
+     - 10.042
+     - +161
+     - -18.5
+     - 2.23
+   * - ss_cold
+     - low to high
+     - 9.898
+     - 19.796
+     - +67
+     - +16.2
+     - 2.40
+   * - ss_cold
+     - high to low
+     - 19.796
+     - 9.898
+     - +93
+     - -17.7
+     - 2.42
+   * - ff_hot
+     - low to high
+     - 10.144
+     - 20.288
+     - +251
+     - +17.9
+     - 2.00
+   * - ff_hot
+     - high to low
+     - 20.288
+     - 10.144
+     - +197
+     - -19.5
+     - 2.03
+   * - ss_cold_rlow
+     - low to high
+     - 13.480
+     - 26.960
+     - +65
+     - +17.9
+     - 1.68
+   * - ss_cold_rlow
+     - high to low
+     - 26.960
+     - 13.480
+     - +56
+     - -19.0
+     - 1.68
+   * - ff_hot_rhigh
+     - low to high
+     - 7.345
+     - 14.691
+     - +265
+     - +16.0
+     - 2.91
+   * - ff_hot_rhigh
+     - high to low
+     - 14.691
+     - 7.345
+     - +283
+     - -18.0
+     - 2.86
+
+.. image:: plots/range_step.png
+
 .. modes record ends
