@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 BENCHES := trim supply psrr startup noise mismatch quiescent vco compliance loop model pushing \
             powerdown wake range range_mismatch range_vco
 
-.PHONY: setup typical test pytest signoff layout plots lock crossings margins datasheet-runs drift budget records antenna clean
+.PHONY: setup typical test pytest signoff layout plots lock crossings margins datasheet-runs drift budget records antenna modes clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -119,3 +119,16 @@ antenna: layout
 	    $$cell.tcl > $$cell.log 2>&1) || exit 1; \
 	  grep 'antenna violations' build/antenna/$$cell.log || { echo "$$cell: no antenna result"; exit 1; }; \
 	done
+
+# once, outside CI: power-down and range changes, written to doc/records.rst,
+# on the drawn core and start-up or with MODES_NETLIST=schematic on every schematic
+MODES_NETLIST ?= drawn
+MODES_FLAGS   := $(if $(filter schematic,$(MODES_NETLIST)),--schematic)
+MODES_RUN     := $(strip signoff sim benches/modes.toml pd_ramp pd_midramp pd_toggle range_step $(MODES_FLAGS) -j 2 --out build/modes)
+
+modes: $(if $(filter drawn,$(MODES_NETLIST)),layout)
+	@case "$(MODES_NETLIST)" in drawn|schematic) ;; *) echo "MODES_NETLIST must be drawn or schematic" >&2; exit 2;; esac
+	@mkdir -p build && rm -rf build/modes
+	@$(MODES_RUN) > build/modes.log 2>&1; status=$$?; \
+	grep '^row ' build/modes.log; \
+	$(PYTHON) doc/plots/make_plots.py modes --command "$(MODES_RUN)" || status=1; exit $$status
