@@ -33,7 +33,7 @@ corner's own temperature must agree with the sweep there within 0.01%, or
 the run fails. This shows that the sweep moves the devices and resistors as
 the corner's temperature does.
 
-The error model described in dapple-bias architecture, section 7, runs beside
+The error model described in the dapple-bias datasheet, section 8, runs beside
 the transistors at each corner and at -20, -5, 27, 55 and 85 C. At each of these
 temperatures the model takes every parameter from its own block runs at that
 corner and that temperature, so no parameter is carried from another
@@ -272,7 +272,7 @@ The largest difference is +0.0045% at ff_hot, 85 C.
 3.1 Method
 ----------
 
-PD and RANGE are static pins (dapple-bias architecture, section 8), and the
+PD and RANGE are static pins (dapple-bias datasheet, section 2), and the
 project's rows hold each of them at one level. The runs here change them
 while the supply ramps or the macro runs. The bench is as in the sign-off:
 the supply comes through its 5 ohm and 2 nH with 10 mV of ripple at 1 MHz,
