@@ -327,14 +327,12 @@ It simulates the core and start-up from their drawn layout, and with
 .. modes record begins, written by doc/plots/make_plots.py modes
 
 These figures come from ``signoff sim benches/modes.toml pd_ramp pd_midramp
-pd_toggle range_step --schematic -j 2 --out build/modes`` of 2026-12-25 on
-commit c6dee09. They come from the schematic netlist of every block, the core
-and start-up included, and not from the drawn layout. A run of ``make modes``
-replaces them with figures on the drawn core and start-up.
+pd_toggle range_step -j 2 --out build/modes`` of 2026-12-25 on commit 5388b0b,
+with the core and start-up simulated from their drawn layout.
 
 The four outputs of every run wake together (within 0.1 ns), and each table
 gives the worst of them. Of the 100 wakes measured, none exceeds the 10 us of
-pd_wake. The longest is 6.72 us (ss_cold, 85 C, 1 us ramp, RANGE low, held
+pd_wake. The longest is 7.01 us (ss_cold, 85 C, 1 us ramp, RANGE low, held
 through the ramp).
 
 The supply and output currents with PD held high through the supply ramp, and
@@ -357,96 +355,96 @@ ranges and the four outputs.
      - Wake, 1 ms, RANGE high (us)
    * - tt
      - -20
-     - 0.066
-     - 0.067
+     - 0.081
+     - 0.084
      - 0.0019
-     - 5.07
-     - 4.79
-     - 5.07
-     - 4.79
+     - 5.22
+     - 4.94
+     - 5.22
+     - 4.94
    * - tt
      - 85
-     - 0.782
-     - 0.751
+     - 0.899
+     - 0.847
      - 0.0936
-     - 5.40
+     - 5.51
+     - 5.25
+     - 5.50
+     - 5.24
+   * - ss_cold
+     - -20
+     - 0.071
+     - 0.073
+     - 0.0018
+     - 6.80
+     - 6.50
+     - 6.80
+     - 6.50
+   * - ss_cold
+     - 85
+     - 0.544
+     - 0.522
+     - 0.0728
+     - 7.01
+     - 6.61
+     - 7.00
+     - 6.61
+   * - ff_hot
+     - -20
+     - 0.097
+     - 0.098
+     - 0.0019
+     - 4.12
+     - 3.87
+     - 4.12
+     - 3.87
+   * - ff_hot
+     - 85
+     - 1.566
+     - 1.411
+     - 0.1215
+     - 4.44
+     - 4.19
+     - 4.42
+     - 4.17
+   * - ss_cold_rlow
+     - -20
+     - 0.071
+     - 0.073
+     - 0.0018
+     - 4.98
+     - 4.72
+     - 4.98
+     - 4.72
+   * - ss_cold_rlow
+     - 85
+     - 0.563
+     - 0.534
+     - 0.0728
+     - 5.12
+     - 4.82
      - 5.11
-     - 5.39
-     - 5.10
-   * - ss_cold
-     - -20
-     - 0.057
-     - 0.058
-     - 0.0018
-     - 6.54
-     - 6.27
-     - 6.53
-     - 6.27
-   * - ss_cold
-     - 85
-     - 0.490
-     - 0.473
-     - 0.0728
-     - 6.72
-     - 6.42
-     - 6.72
-     - 6.42
-   * - ff_hot
-     - -20
-     - 0.080
-     - 0.080
-     - 0.0019
-     - 4.03
-     - 3.78
-     - 4.03
-     - 3.78
-   * - ff_hot
-     - 85
-     - 1.300
-     - 1.226
-     - 0.1215
-     - 4.36
-     - 4.10
-     - 4.34
-     - 4.08
-   * - ss_cold_rlow
-     - -20
-     - 0.057
-     - 0.058
-     - 0.0018
-     - 4.67
-     - 4.44
-     - 4.67
-     - 4.44
-   * - ss_cold_rlow
-     - 85
-     - 0.496
-     - 0.476
-     - 0.0728
-     - 4.84
-     - 4.57
-     - 4.84
-     - 4.57
+     - 4.82
    * - ff_hot_rhigh
      - -20
-     - 0.080
-     - 0.080
+     - 0.097
+     - 0.098
      - 0.0019
-     - 5.86
-     - 5.57
-     - 5.86
-     - 5.57
+     - 5.94
+     - 5.62
+     - 5.94
+     - 5.62
    * - ff_hot_rhigh
      - 85
-     - 1.278
-     - 1.222
+     - 1.489
+     - 1.382
      - 0.1215
-     - 6.29
-     - 5.92
-     - 6.27
-     - 5.89
+     - 6.36
+     - 6.01
+     - 6.34
+     - 5.98
 
-The largest supply current in power-down is 1.300 nA (ff_hot, 85 C, 1 us ramp,
+The largest supply current in power-down is 1.566 nA (ff_hot, 85 C, 1 us ramp,
 RANGE low).
 
 With PD released halfway up the supply ramp, the settling time counted from
@@ -464,68 +462,68 @@ the source ramp reaching 1.62 V is given below.
      - Settle, 1 ms, RANGE high (us)
    * - tt
      - -20
-     - 4.46
-     - 4.22
+     - 4.53
+     - 4.29
      - 0.00
      - 0.00
    * - tt
      - 85
-     - 4.75
-     - 4.48
+     - 4.81
+     - 4.53
      - 0.00
      - 0.00
    * - ss_cold
      - -20
-     - 5.20
-     - 4.90
+     - 5.29
+     - 4.97
      - 0.00
      - 0.00
    * - ss_cold
      - 85
-     - 5.63
-     - 5.34
+     - 5.73
+     - 5.44
      - 0.00
      - 0.00
    * - ff_hot
      - -20
-     - 3.71
-     - 3.49
+     - 3.74
+     - 3.52
      - 0.00
      - 0.00
    * - ff_hot
      - 85
-     - 3.99
-     - 3.72
+     - 4.03
+     - 3.75
      - 0.00
      - 0.00
    * - ss_cold_rlow
      - -20
-     - 3.66
-     - 3.43
+     - 3.81
+     - 3.56
      - 0.00
      - 0.00
    * - ss_cold_rlow
      - 85
-     - 3.96
-     - 3.69
+     - 4.12
+     - 3.84
      - 0.00
      - 0.00
    * - ff_hot_rhigh
      - -20
-     - 5.48
-     - 5.20
+     - 5.50
+     - 5.22
      - 0.00
      - 0.00
    * - ff_hot_rhigh
      - 85
      - 5.80
-     - 5.52
+     - 5.53
      - 0.00
      - 0.00
 
 The longest settling is 5.80 us (ff_hot_rhigh, 85 C, 1 us ramp, RANGE low).
 After the 1 ms ramp the outputs have settled before the source reaches 1.62 V
-wherever the figure is zero. Every output ends between 7.35 and 26.96 uA, so
+wherever the figure is zero. Every output ends between 7.32 and 27.04 uA, so
 no core was left off.
 
 The wakes after power-down entered from the running state are given below, in
@@ -545,84 +543,84 @@ the order of the three releases. The third follows a power-down of 1 us.
      - RANGE high, wake 3 (us)
    * - tt
      - -20
-     - 5.01
-     - 5.01
-     - 4.99
-     - 4.74
-     - 4.74
-     - 4.72
+     - 5.16
+     - 5.16
+     - 5.13
+     - 4.90
+     - 4.90
+     - 4.87
    * - tt
      - 85
-     - 5.30
-     - 5.30
-     - 5.27
-     - 5.01
-     - 5.01
-     - 4.97
+     - 5.40
+     - 5.40
+     - 5.37
+     - 5.15
+     - 5.15
+     - 5.11
    * - ss_cold
      - -20
-     - 6.45
-     - 6.45
-     - 6.41
-     - 6.20
-     - 6.20
-     - 6.17
+     - 6.66
+     - 6.66
+     - 6.63
+     - 6.42
+     - 6.42
+     - 6.39
    * - ss_cold
      - 85
-     - 6.60
-     - 6.60
-     - 6.55
-     - 6.33
-     - 6.33
-     - 6.29
+     - 6.79
+     - 6.79
+     - 6.73
+     - 6.50
+     - 6.50
+     - 6.46
    * - ff_hot
      - -20
-     - 3.96
-     - 3.96
-     - 3.94
-     - 3.73
-     - 3.73
-     - 3.71
+     - 4.06
+     - 4.06
+     - 4.04
+     - 3.82
+     - 3.82
+     - 3.80
    * - ff_hot
      - 85
-     - 4.25
-     - 4.25
-     - 4.22
-     - 3.99
-     - 3.99
-     - 3.96
-   * - ss_cold_rlow
-     - -20
-     - 4.54
-     - 4.53
-     - 4.50
-     - 4.33
-     - 4.33
+     - 4.32
+     - 4.32
      - 4.29
+     - 4.07
+     - 4.07
+     - 4.04
+   * - ss_cold_rlow
+     - -20
+     - 4.81
+     - 4.81
+     - 4.77
+     - 4.58
+     - 4.58
+     - 4.54
    * - ss_cold_rlow
      - 85
-     - 4.65
-     - 4.65
-     - 4.61
-     - 4.42
-     - 4.42
-     - 4.38
+     - 4.89
+     - 4.89
+     - 4.84
+     - 4.62
+     - 4.62
+     - 4.58
    * - ff_hot_rhigh
      - -20
-     - 5.79
-     - 5.79
-     - 5.77
-     - 5.53
-     - 5.53
-     - 5.51
+     - 5.88
+     - 5.88
+     - 5.86
+     - 5.59
+     - 5.59
+     - 5.57
    * - ff_hot_rhigh
      - 85
-     - 6.18
-     - 6.18
-     - 6.14
-     - 5.81
-     - 5.80
-     - 5.76
+     - 6.25
+     - 6.25
+     - 6.22
+     - 5.87
+     - 5.87
+     - 5.82
 
 The response to RANGE changing while running is given below. Start and final
 are the means of the four outputs. The disturbance is the largest excursion
@@ -648,71 +646,71 @@ current.
      - low to high
      - 10.042
      - 20.083
-     - +182
-     - +17.0
-     - 2.18
+     - +177
+     - +17.1
+     - 2.17
    * - tt
      - high to low
      - 20.083
      - 10.042
-     - +161
+     - +142
      - -18.5
      - 2.23
    * - ss_cold
      - low to high
-     - 9.898
-     - 19.796
-     - +67
+     - 9.929
+     - 19.858
+     - +65
      - +16.2
      - 2.40
    * - ss_cold
      - high to low
-     - 19.796
-     - 9.898
-     - +93
+     - 19.858
+     - 9.929
+     - +94
      - -17.7
-     - 2.42
+     - 2.41
    * - ff_hot
      - low to high
-     - 10.144
-     - 20.288
-     - +251
+     - 10.116
+     - 20.231
+     - +242
      - +17.9
-     - 2.00
+     - 1.99
    * - ff_hot
      - high to low
-     - 20.288
-     - 10.144
-     - +197
+     - 20.231
+     - 10.116
+     - +194
      - -19.5
-     - 2.03
+     - 2.04
    * - ss_cold_rlow
      - low to high
-     - 13.480
-     - 26.960
-     - +65
-     - +17.9
+     - 13.519
+     - 27.038
+     - +60
+     - +17.8
      - 1.68
    * - ss_cold_rlow
      - high to low
-     - 26.960
-     - 13.480
-     - +56
+     - 27.038
+     - 13.519
+     - +46
      - -19.0
      - 1.68
    * - ff_hot_rhigh
      - low to high
-     - 7.345
-     - 14.691
-     - +265
-     - +16.0
+     - 7.323
+     - 14.647
+     - +266
+     - +16.1
      - 2.91
    * - ff_hot_rhigh
      - high to low
-     - 14.691
-     - 7.345
-     - +283
-     - -18.0
+     - 14.647
+     - 7.323
+     - +264
+     - -18.1
      - 2.86
 
 .. image:: plots/range_step.png
