@@ -68,8 +68,9 @@ specification's 5%.
 2 Budget at each corner
 =======================
 
-The corners run at 27 C with their own process, supply and resistor corner.
-The model's parameters at each corner are these.
+The corners run at 27 C with their own process, supply and resistor corner,
+with PD and RANGE low. Every figure of sections 2 to 4 comes from the run
+named in section 5. The model's parameters at each corner are these.
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +123,7 @@ The model's parameters at each corner are these.
      - +0.0354
      - +0.0331
      - +0.0355
-     - +0.0443
+     - +0.0445
    * - s, %/V
      - +0.0358
      - +0.0360
@@ -304,9 +305,9 @@ typical corner alone. The figures are these.
      - 0.0255 / 0.0418
      - 0.0358 / 0.0631
      - 0.0255 / 0.1105
-     - 0.0479 / 0.0574
+     - 0.0481 / 0.0574
    * - pair mismatch sigma
-     - 0.399 / 0.400
+     - 0.399 / 0.367
      -
      -
      -
@@ -322,7 +323,7 @@ typical corner alone. The figures are these.
 ==============
 
 Every line of the run is within its limit and every comparison within its
-tolerance. Two points remain worth knowing.
+tolerance. Three points remain worth knowing.
 
 The model's compliance line reads a quarter of the transistors' change at
 ss_cold_rlow (0.026% against 0.111%). The model's lambda is a straight-line
@@ -336,16 +337,26 @@ linear lines explain the untrimmed current only to within that. The documented
 1/(1 - 0.15) is +17.6% before the loop factor, and M1's overdrive moves with
 mobility at the slow corner.
 
+The transistors' pair mismatch sigma at tt is 0.367%, where the run before the
+power-down and second-range devices gave 0.400%. The model's 0.399% did not
+move, and the new devices carry no current with PD and RANGE low. Their
+devices still take mismatch draws from the fixed seeds, which moves the draws
+of the devices listed after them, so the 30 samples are most likely a
+different set. The two sigmas differ by 9%, well inside the 30% tolerance.
+
 5 Run
 =====
 
-The figures above are from ``make budget`` of 2026-12-25 on commit 17e7dc1,
-after the core's block runs gained its start-up (design notes, section 18).
-It runs ``signoff sim signoff/dapple_bias.toml model supply compliance
-mismatch --at temp=27 -j 2`` and ``signoff sim benches/budget.toml
-budget_devices --schematic --at temp=27 -j 2`` at all five corners, then
-``python3 -m model.budget build/budget build/budget_devices``. The core and
-start-up were simulated from their drawn layout, the trim DAC and
-distribution from their schematics. An earlier run, whose core block ran
-without its start-up, gave a supply coefficient of 0.0764 %/V at
-ff_hot_rhigh and a model supply line twice the transistors' change there.
+The figures above are from ``make budget`` of 2026-12-25 on commit 201f4f3,
+the macro with its power-down and second-range devices. It runs ``signoff sim
+signoff/dapple_bias.toml model supply compliance mismatch --at temp=27 -j 2``
+and ``signoff sim benches/budget.toml budget_devices --schematic --at temp=27
+-j 2`` at all five corners, then ``python3 -m model.budget build/budget
+build/budget_devices``. The core and start-up were simulated from their drawn
+layout, the trim DAC and distribution from their schematics. Against the
+previous run, on commit 17e7dc1, only the transistors' pair sigma moved
+noticeably. The lambda at ff_hot_rhigh went from +0.0443 to +0.0445 %/V, and
+no line of the budget changed in its second decimal. An earlier run on commit
+c386a68, whose core block ran without its start-up, gave a supply coefficient
+of 0.0764 %/V at ff_hot_rhigh and a model supply line twice the transistors'
+change there.

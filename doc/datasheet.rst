@@ -247,9 +247,9 @@ dip is measured below the lower of the starting and final currents, and the
 settling time runs from the trim edge until each output stays within 1% of
 its final current. The four outputs move alike. The dip is deepest about
 0.1 us after the edge. From 0 to 15 the outputs then rise to their final
-current without overshoot. From 8 to 7 they swing back to 2.0% above it at
-about 0.45 us, still below the starting current, and settle without
-ringing.
+current without overshoot. From 8 to 7 they swing back to 2.3% above it at
+tt (2.2% at ff_hot) at about 0.45 us, still below the starting current, and
+settle without ringing.
 
 .. list-table::
    :header-rows: 1
@@ -266,44 +266,47 @@ ringing.
      - tt
      - 7.632
      - 12.147
-     - 6.64
-     - 3.02
-     - 5.13
+     - 6.79
+     - 2.70
+     - 5.12
    * - 0 to 15
      - ff_hot
      - 7.685
-     - 12.269
-     - 4.25
-     - 2.60
-     - 4.86
+     - 12.270
+     - 4.27
+     - 2.41
+     - 4.82
    * - 8 to 7
      - tt
      - 10.042
      - 9.737
-     - 6.55
-     - 0.70
-     - 4.70
+     - 6.92
+     - 0.75
+     - 4.67
    * - 8 to 7
      - ff_hot
-     - 10.115
+     - 10.116
      - 9.839
-     - 5.32
-     - 0.63
-     - 4.43
+     - 5.47
+     - 0.65
+     - 4.40
 
-These figures come from ``signoff sim benches/datasheet.toml code_step
---corner tt,ff_hot -j 2`` of 2026-12-25, with the core and start-up
-simulated from their drawn layout. They are recorded for this datasheet and
-are not rows of the sign-off.
+These figures come from ``make datasheet-runs`` (``signoff sim
+benches/datasheet.toml code_step --corner tt,ff_hot -j 2``) of 2026-12-25 on
+commit 201f4f3, with PD and RANGE low and the core and start-up simulated
+from their drawn layout. They are recorded for this datasheet and are not
+rows of the sign-off. The settling from 0 to 15 is about 0.3 us shorter than
+in the run recorded on commit 253335e (3.02 us at tt), before the power-down
+and second-range devices.
 
 4.2 Supply sensitivity against frequency
 ----------------------------------------
 
 The specification bounds the supply sensitivity at 1 MHz. Over 1 kHz to
 300 MHz it peaks near the crossover of the core's main loop, between 1.2
-and 3.0 MHz, and stays below 5 %/V at every corner. It falls to a notch
-near 70 MHz and rises again to 1.9 to 2.8 %/V at 300 MHz, the end of the
-sweep. The peak of the worst output at each corner is listed below, with
+and 3.0 MHz, and stays below 5.3 %/V at every corner. It falls to a notch
+between 40 and 67 MHz and rises again to 2.2 to 4.3 %/V at 300 MHz, the end
+of the sweep. The peak of the worst output at each corner is listed below, with
 the ripple taken at the VDD pin behind the bench's 5 ohm and 2 nH source
 and each output held at 0.9 V.
 
@@ -319,52 +322,56 @@ and each output held at 0.9 V.
      - at (MHz)
      - at 1 MHz (%/V)
    * - tt
-     - 3.97
+     - 4.38
      - 2.00
-     - 2.75
-     - 4.23
+     - 3.00
+     - 4.66
      - 1.78
-     - 3.01
+     - 3.30
    * - ss_cold
-     - 3.84
+     - 4.34
      - 1.89
-     - 2.95
-     - 4.01
+     - 3.31
+     - 4.51
      - 1.68
-     - 3.13
+     - 3.51
    * - ff_hot
-     - 4.52
+     - 4.83
      - 2.00
-     - 2.91
-     - 4.88
+     - 3.08
+     - 5.21
      - 1.78
-     - 3.24
+     - 3.45
    * - ss_cold_rlow
-     - 4.29
+     - 4.62
      - 2.99
-     - 2.39
-     - 4.43
+     - 2.53
+     - 4.76
      - 2.67
-     - 2.41
+     - 2.56
    * - ff_hot_rhigh
-     - 4.16
+     - 4.66
      - 1.26
-     - 3.96
-     - 4.50
+     - 4.42
+     - 5.04
      - 1.19
-     - 4.37
+     - 4.89
 
-The highest peak is 4.88 %/V at 1.78 MHz, at ff_hot and code 15. The sweep
-has 40 points a decade, so a peak frequency is good to about 6%. The curves
-of tt and of that corner are plotted below.
+The highest peak is 5.21 %/V at 1.78 MHz, at ff_hot and code 15. The sweep
+has 40 points a decade, so a peak frequency is good to about 6%. Every peak
+and every 1 MHz figure is higher than in the run recorded on commit 253335e,
+before the power-down and second-range devices, where the highest peak was
+4.88 %/V and ff_hot_rhigh read 3.96 %/V at 1 MHz and code 8. The curves of
+tt and of ff_hot are plotted below.
 
 .. image:: plots/psrr_sweep.png
 
-These figures come from ``signoff sim benches/datasheet.toml psrr_sweep
--j 2`` of 2026-12-25 at all five corners, with the core and start-up
-simulated from their drawn layout, and the plot from
-``doc/plots/make_plots.py psrr_sweep``. They are recorded for this datasheet
-and are not rows of the sign-off.
+These figures come from ``make datasheet-runs`` (``signoff sim
+benches/datasheet.toml psrr_sweep -j 2``) of 2026-12-25 on commit 201f4f3 at
+all five corners, with PD and RANGE low and the core and start-up simulated
+from their drawn layout, and the plot from ``doc/plots/make_plots.py
+psrr_sweep``. They are recorded for this datasheet and are not rows of the
+sign-off.
 
 4.3 Temperature drift
 ---------------------
@@ -416,9 +423,10 @@ temperature. The curves are plotted below.
 
 .. image:: plots/drift.png
 
-These figures come from ``make drift`` of 2026-12-25 on commit dc04bb2
+These figures come from ``make drift`` of 2026-12-25 on commit 201f4f3
 (``signoff sim benches/drift.toml drift drift_model --corner
-tt,ss_cold,ff_hot -j 2``), recorded in the dapple-bias records, section 2.
+tt,ss_cold,ff_hot -j 2``), with PD and RANGE low, recorded in the dapple-bias
+records, section 2.
 
 4.4 Error budget
 ----------------
@@ -481,12 +489,15 @@ half a trim step remain, as given below against the 5% of the specification.
 The worst sum, +2.41% at ss_cold_rlow, is within the 5% of the
 specification. The model's supply and compliance lines agree with the
 macro's own supply and compliance benches, and its pair mismatch sigma at tt
-(0.399%) with the mismatch bench (0.400%). These figures come from ``make
-budget`` of 2026-12-25 on commit 17e7dc1, given in full with the method in
-the dapple-bias error budget. A model sample of 2,000 mismatch draws at each corner, in the
-dapple-bias model records, puts every trimmed output within 9.71 to
-10.24 uA, and the trim line is monotonic at every code and temperature, with
-DNL and INL below 0.27 LSB.
+(0.399%) with the mismatch bench (0.367%). The bench read 0.400% before the
+power-down and second-range devices were added, whose own mismatch draws
+change the fixed-seed samples. These figures come from ``make budget`` of
+2026-12-25 on commit 201f4f3, given in full with the method in the
+dapple-bias error budget. A model sample of 2,000 mismatch draws at each
+corner puts every trimmed output within 9.71 to 10.24 uA, and the trim line
+is monotonic at every code and temperature, with DNL and INL below
+0.27 LSB. These come from ``make records`` of 2026-12-25 on commit 201f4f3,
+in the dapple-bias model records.
 
 5 Loads
 =======

@@ -21,9 +21,10 @@ records, and the signed error budget in the dapple-bias error budget.
 
 The macro is simulated as in the sign-off, with the core and start-up
 extracted from their drawn layout and the trim DAC and distribution from
-their schematic. Each output is held at 0.9 V and the supply comes through
-the benches' usual source impedance. Three corners are run: tt, ss_cold and
-ff_hot, each with its own process, supply and passives.
+their schematic. Each output is held at 0.9 V, PD and RANGE are held low,
+and the supply comes through the benches' usual source impedance. Three
+corners are run: tt, ss_cold and ff_hot, each with its own process, supply
+and passives.
 
 At each corner the trim search first chooses the code at 27 C, the code
 whose mean of the four outputs lies nearest 10 uA, exactly as the sign-off
@@ -55,7 +56,7 @@ writes section 2.2 and its plot from the run's tables.
 
 .. drift record begins, written by doc/plots/make_plots.py drift
 
-These figures come from ``signoff sim benches/drift.toml drift drift_model --corner tt,ss_cold,ff_hot -j 2 --out build/drift`` of 2026-12-25 on commit dc04bb2,
+These figures come from ``signoff sim benches/drift.toml drift drift_model --corner tt,ss_cold,ff_hot -j 2 --out build/drift`` of 2026-12-25 on commit 201f4f3,
 with the core and start-up simulated from their drawn layout. The chosen code and the drift
 at each corner, of the transistors and of the model, are given below.
 
@@ -106,7 +107,7 @@ at each corner, of the transistors and of the model, are given below.
      - 4
      - 11.009
      - 10.083
-     - 8.911
+     - 8.912
      - -20.80
      - -1981
      - -20.79
@@ -189,7 +190,7 @@ The mean of the four outputs and their spread at each corner's code are listed b
      - 0.000
      - 8.752
      - 0.000
-     - 8.911
+     - 8.912
      - 0.000
 
 The model's mean output at each corner's code is compared with the transistors' below. The
@@ -228,7 +229,7 @@ difference is the model's current over the transistors' less one.
      - +0.0003
      - 10.715
      - 10.715
-     - -0.0005
+     - -0.0004
    * - 27
      - 10.042
      - 10.042
@@ -242,25 +243,25 @@ difference is the model's current over the transistors' less one.
    * - 55
      - 9.470
      - 9.470
-     - 0.0000
+     - +0.0001
      - 9.349
      - 9.349
      - +0.0003
      - 9.521
      - 9.521
-     - +0.0002
+     - +0.0001
    * - 85
      - 8.852
      - 8.852
-     - +0.0030
+     - +0.0029
      - 8.752
      - 8.752
      - +0.0010
-     - 8.911
      - 8.912
-     - +0.0045
+     - 8.912
+     - +0.0049
 
-The largest difference is +0.0045% at ff_hot, 85 C.
+The largest difference is +0.0049% at ff_hot, 85 C.
 
 .. image:: plots/drift.png
 
