@@ -295,9 +295,9 @@ These figures come from ``make datasheet-runs`` (``signoff sim
 benches/datasheet.toml code_step --corner tt,ff_hot -j 2``) of 2026-12-25 on
 commit 201f4f3, with PD and RANGE low and the core and start-up simulated
 from their drawn layout. They are recorded for this datasheet and are not
-rows of the sign-off. The settling from 0 to 15 is about 0.3 us shorter than
-in the run recorded on commit 253335e (3.02 us at tt), before the power-down
-and second-range devices.
+rows of the sign-off. The settling from 0 to 15 is 0.2 to 0.3 us shorter than
+in the run recorded on commit 253335e (3.02 us at tt, 2.60 us at ff_hot),
+before the power-down and second-range devices.
 
 4.2 Supply sensitivity against frequency
 ----------------------------------------
