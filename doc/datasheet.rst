@@ -651,6 +651,31 @@ The output noise at 100 kHz with RANGE high is 8.00 pA/rtHz at tt and
 2026-12-25 on commit 4a1f19f with the core and start-up extracted. The
 specification's noise row holds the 10 uA range.
 
+5.1 Mode changes while running
+------------------------------
+
+PD and RANGE are static pins, but each was changed while the macro ran or
+while its supply ramped, once, at the five corners. Every wake, from PD held
+through either supply ramp, from PD released halfway up the ramp, and from
+PD toggled three times while running, settled within 7.01 us (ss_cold, 85 C,
+1 us ramp, RANGE low), inside the 10 us of pd_wake. A power-down of only
+1 us wakes as fast as a long one.
+
+When RANGE changes while the macro runs, the switched cascode gates push a
+surge of about 2 ns into the output, which an ideal 0.9 V source takes as a
+spike of 46 to 266% of the final current. After the first 20 ns the outputs
+overshoot the new current by 16 to 18% when RANGE rises and fall 18 to 20%
+below it when RANGE falls. They settle within 1% in 1.68 to 2.91 us, the
+longest at ff_hot_rhigh. The four outputs move alike.
+
+These figures come from ``make modes`` (``signoff sim benches/modes.toml
+pd_ramp pd_midramp pd_toggle range_step -j 2``) of 2026-12-25 on commit
+5388b0b, with the core and start-up simulated from their drawn layout, and
+are given in full in the dapple-bias records, section 3. They are not rows of
+the sign-off.
+
+.. image:: plots/range_step.png
+
 6 Application
 =============
 
@@ -864,5 +889,5 @@ of sections 3, 4, 5 and 6.1 come from ``signoff run
 signoff/dapple_bias.toml -j 6`` of 2026-12-25 on commit 064e56b, which ended
 SIGNOFF PASS, and the figures of the drawn cells from ``signoff run
 signoff/bias_core.toml -j 3`` on the same commit, which also ended SIGNOFF
-PASS. Sections 4.1 to 4.4 and 6.2, the noise with RANGE high in section 5,
+PASS. Sections 4.1 to 4.4, 5.1 and 6.2, the noise with RANGE high in section 5,
 and the pull-up fault's figure in section 8 name their own runs.

@@ -247,3 +247,19 @@ corner, against the 1 nA of pd_output. The supply figure in the same window
 is 0.27 to 0.80 nA and moves by about 0.25 nA between trapezoidal and gear
 integration, because the 10 mV ripple drives some 60 nA peak per pF of
 capacitance to VDD, so it is good to about 0.5 nA against 20 nA.
+
+20 Supply sensitivity rose with the lower filter resistor
+=========================================================
+
+The second output pairs put eight bottom gates on VNB, about 7 to 8 pF
+beside the 10 pF of C_f. Kept at 50 kohm, R_f would have set a time constant
+near 0.9 us, and the gate line settles to 1% of current in about 6.6 time
+constants, so the start-up and wake rows would have lost most of their
+margin at ff_hot_rhigh. R_f is now 30 kohm, about 0.55 us. The filter then
+passes more ripple at 1 MHz. The psrr bench, with the core and start-up
+extracted, reads 2.94 to 3.30 %/V at tt and 4.23 to 4.89 %/V at
+ff_hot_rhigh over codes 0, 8 and 15, against 2.08 to 2.32 and 3.02 to
+3.48 %/V with R_f at 50 kohm (``signoff sim signoff/dapple_bias.toml psrr
+--corner tt,ff_hot_rhigh`` on commit 6b87a89 and on a copy with the resistor
+at its old length). Every figure
+stays far inside 10 %/V, and the start-up keeps 5.62 us at worst.

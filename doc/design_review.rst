@@ -489,3 +489,78 @@ signoff/dapple_bias.toml -j 6`` and ``signoff run signoff/bias_core.toml
 from their layout and the trim DAC and distribution simulated from their
 schematics. Both ended SIGNOFF PASS. The gate capacitances of section 7 come
 from an operating point of the schematic at tt, read once while sizing R_f.
+
+The crossings of the specification's ranges were run again once, outside
+CI, on commit 201f4f3 by ``make crossings JOBS=2``, with the powerdown, wake
+and range benches added, and the mismatch row again at all six crossings by
+``signoff sim benches/crossings.toml mismatch``. Every row held. The worst
+figure of each row is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 14 44
+
+   * - Row
+     - Limit
+     - Worst
+     - Crossing
+   * - iout_trimmed
+     - 9.5 to 10.5 uA
+     - 10.17 uA
+     - ss, -20 C, 1.98 V, res low (lowest 9.90 uA)
+   * - supply_change
+     - at most 2 %
+     - 0.017 %
+     - ff, 85 C, 1.62 V, res low, code 8
+   * - supply_sensitivity
+     - at most 10 %/V
+     - 5.27 %/V
+     - ff, 85 C, 1.62 V, res high, code 15
+   * - startup
+     - at most 10 us
+     - 5.51 us
+     - ff, 85 C, 1.62 V, res high, 1 us ramp
+   * - compliance
+     - at most 2 %
+     - 0.118 %
+     - ff, 85 C, 1.62 V, res low
+   * - core_stability
+     - at least 45 deg
+     - 67.8 deg
+     - ff, 85 C, 1.62 V, res low
+   * - noise
+     - at most 10 pA/rtHz
+     - 4.84 pA/rtHz
+     - ss, -20 C, 1.98 V, res low
+   * - mismatch
+     - sigma at most 1.5 %
+     - 0.41 %
+     - ss, -20 C, 1.98 V, res high, 30 samples
+   * - quiescent
+     - at most 60 uA
+     - 53.2 uA
+     - ss, -20 C, 1.98 V, res low, code 15
+   * - function_corners
+     - 7.85 to 13.8 uA
+     - 8.37 uA
+     - ff, 27 C, 1.62 V, res high (highest 12.42 uA at ss, res low)
+   * - pd_supply
+     - at most 20 nA
+     - 1.02 nA
+     - ss, -20 C, 1.98 V, res high
+   * - pd_output
+     - at most 1 nA
+     - 0.14 nA
+     - tt, res high
+   * - pd_wake
+     - at most 10 us
+     - 7.13 us
+     - ff, 85 C, 1.62 V, res high, RANGE low
+   * - range_ratio
+     - 1.96 to 2.04
+     - 2.000
+     - every crossing
+   * - range_compliance
+     - at most 2 %
+     - 0.118 %
+     - ff, 85 C, 1.62 V, res low
