@@ -863,22 +863,25 @@ listed below.
      - Caught by
    * - output mirror length
      - output 3's first bottom mirror device at l=7 instead of l=8
-     - iout_trimmed
+     - iout_trimmed, output 3 at 11.04 uA at ss_cold_rlow
    * - trim DAC fixed leg
      - the 76% leg drawn with two of its three fingers, so about 51%
-     - model_trimmed
+     - model_trimmed, 8.05 uA at ff_hot_rhigh, while model_agreement stays
+       at 0.039% there
    * - pull-up cut on VSS
      - the start-up's series cut pfet gated by VSS instead of PD, in the
        schematic and the layout, so the pull-up fights the N pull-down in
        power-down
-     - pd_supply, 334 nA at tt against 20 nA
+     - pd_supply, 182 to 511 nA over the corners against 20 nA
    * - mirror finger on the other leg
      - the last finger of the pfet mirror into Y drawn on the leg into D
      - LVS of bias_core
 
-The pull-up fault's figure comes from ``signoff sim
-signoff/dapple_bias.toml powerdown --corner tt`` on a patched copy of
-commit e641a82, with its layout rebuilt.
+The caught figures come from the faults check of the run named in section
+9. The fixed-leg fault's model_agreement comes from ``signoff sim
+signoff/dapple_bias.toml model --corner ff_hot_rhigh`` on a copy of commit
+e388f99 with the patch applied and the layout rebuilt, and shows why the
+model's own trimmed current is judged as a row.
 
 9 Revision
 ==========
@@ -890,4 +893,4 @@ signoff/dapple_bias.toml -j 6`` of 2026-12-25 on commit 064e56b, which ended
 SIGNOFF PASS, and the figures of the drawn cells from ``signoff run
 signoff/bias_core.toml -j 3`` on the same commit, which also ended SIGNOFF
 PASS. Sections 4.1 to 4.4, 5.1 and 6.2, the noise with RANGE high in section 5,
-and the pull-up fault's figure in section 8 name their own runs.
+and the fixed-leg fault's model_agreement in section 8 name their own runs.
