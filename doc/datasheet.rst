@@ -143,10 +143,10 @@ carries 2 pF.
 ------------
 
 A pull-up of two long pfets, in series with a 1/1 pfet that PD turns off,
-and a 0.2 pF capacitor from VDD raise node N at power-up. While N is high, three nfets pull VPC (and through Rb, VPB) low,
-lift Y, and pull D low. Once X rises, a 10/0.5 nfet on X pulls N to VSS, and
-the three devices are off. The zero-current state is therefore not a DC
-solution of the macro.
+and a 0.2 pF capacitor from VDD raise node N at power-up. While N is high,
+three nfets pull VPC (and through Rb, VPB) low, lift Y, and pull D low. Once
+X rises, a 10/0.5 nfet on X pulls N to VSS, and the three devices are off.
+The zero-current state is therefore not a DC solution of the macro.
 
 .. image:: plots/startup.png
 
@@ -752,7 +752,7 @@ The core and the start-up are drawn, and their areas below are the bounding
 boxes of the drawn cells. The trim DAC and the distribution are not drawn
 yet, so their areas are estimates. The distribution is set by its two MIM
 capacitors (10 pF and 2 pF) with its devices under and beside them. The
-trim DAC holds 36 pfet fingers of about 10 um and eight small switches in
+trim DAC holds 38 pfet fingers of about 10 um and eight small switches in
 two rows beside a spine channel.
 
 .. list-table::
