@@ -7,7 +7,7 @@ macro, with its cause and its fix. The figures of a failure come from
 development runs made while designing (plain ngspice decks and
 ``signoff sim``, on the cells of that moment, at the corner named), which are
 not kept in the project. The figures after a fix come from the sign-off run
-named in the datasheet, section 8.
+named in the datasheet, section 9.
 
 1 Core ports left floating
 ==========================
