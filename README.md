@@ -46,7 +46,9 @@ rows judge the error model, whose parameters come from block runs on the
 same netlists. The rows of the specification hold PD and RANGE low. The
 figures come from `signoff run signoff/dapple_bias.toml -j 6` and `signoff
 run signoff/bias_core.toml -j 3` of 2026-12-25 on commit 064e56b, which
-both ended SIGNOFF PASS.
+both ended SIGNOFF PASS. `bash .ci/run` on a clean clone of commit 525bb21,
+whose cells and benches give the same figures, passed in 7 min 53 s on
+8 cores with both configurations at SIGNOFF PASS.
 
 | Row | Limit | Typical | Worst | Where |
 |---|---|---|---|---|
