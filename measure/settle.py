@@ -45,7 +45,8 @@ def settle_time(time, values, final, band_frac):
     return time[k] + fraction * (time[k + 1] - time[k])
 
 
-def measure(path, period, periods, band_pct):
+def read_run(path):
+    """The table of one run, its time and its constant t0."""
     table = read_table(path, ["time", "t0"] + OUTPUTS, min_rows=2)
     time = table["time"]
     if np.any(np.diff(time) < 0):
@@ -53,6 +54,11 @@ def measure(path, period, periods, band_pct):
     t0 = table["t0"][0]
     if np.any(table["t0"] != t0):
         raise MeasureError("t0 column is not constant")
+    return table, time, t0
+
+
+def measure(path, period, periods, band_pct):
+    table, time, t0 = read_run(path)
 
     figures = []
     for name in OUTPUTS:

@@ -5,8 +5,8 @@ import argparse
 
 import numpy as np
 
-from measure.settle import OUTPUTS, final_value, settle_time, window_mean
-from measure.table import MeasureError, print_figure, read_table, run
+from measure.settle import OUTPUTS, final_value, read_run, settle_time, window_mean
+from measure.table import MeasureError, print_figure, run
 
 
 def beyond(values, low, high):
@@ -44,13 +44,7 @@ def step_figures(time, values, t0, period, periods, band_frac, surge):
 
 
 def measure(path, period, periods, band_pct, surge):
-    table = read_table(path, ["time", "t0"] + OUTPUTS, min_rows=2)
-    time = table["time"]
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time is not monotonic")
-    t0 = table["t0"][0]
-    if np.any(table["t0"] != t0):
-        raise MeasureError("t0 column is not constant")
+    table, time, t0 = read_run(path)
     if not time[0] < t0 < time[-1]:
         raise MeasureError("step time lies outside the run")
 
