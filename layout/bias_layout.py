@@ -67,11 +67,22 @@ class Sheet:
         count_y = max(1, int((y2 - y1 - size) / (size + space) + 1e-6) + 1)
         start_x = snap((x1 + x2 - count_x * size - (count_x - 1) * space) / 2)
         start_y = snap((y1 + y2 - count_y * size - (count_y - 1) * space) / 2)
-        for i in range(count_x):
-            for j in range(count_y):
-                x = start_x + i * (size + space)
-                y = start_y + j * (size + space)
-                self.box(cut, x, y, x + size, y + size)
+        if count_x * count_y == 1:
+            self.box(cut, start_x, start_y, start_x + size, start_y + size)
+            return
+        pitch = size + space
+        self.cell.insert(db.DCellInstArray(self.cut_cell(cut).cell_index(), db.DTrans(db.DVector(start_x, start_y)),
+                                           db.DVector(pitch, 0), db.DVector(0, pitch), count_x, count_y))
+
+    def cut_cell(self, cut):
+        """One cut square at the origin, placed as arrays so the GDS stays small."""
+        name = "cut_" + cut
+        if self.layout.has_cell(name):
+            return self.layout.cell(name)
+        cell = self.layout.create_cell(name)
+        size, _ = CUTS[cut]
+        cell.shapes(self.layout.layer(*LAYERS[cut])).insert(db.DBox(0, 0, size, size))
+        return cell
 
     def via(self, x1, y1, x2, y2, bottom, top):
         """One cut a level at the rectangle's centre, from one metal up to
