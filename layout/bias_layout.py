@@ -108,37 +108,73 @@ class Sheet:
 
 class Mos:
     """Fingers on one diffusion, source and drain strips on met1 and the
-    gates joined by a poly bar above the diffusion."""
+    gates joined by poly bars above the diffusion. gates gives a net a
+    finger where a row holds more than one gate net: each run of like
+    fingers gets its own bar, an end run on its outer strip's net is tied
+    to that strip, and every other net is joined by a met2 line above the
+    bars (gate_lines, net to height)."""
 
-    def __init__(self, sheet, x, y, kind, width, length, nets):
+    def __init__(self, sheet, x, y, kind, width, length, nets, gates=None):
         self.sheet, self.x, self.y = sheet, x, y
         self.width, self.length, self.nets = width, length, nets
         fingers = len(nets) - 1
         self.right = x + fingers * (SD + length) + SD
         self.strips = [x + k * (SD + length) + SD / 2 for k in range(fingers + 1)]
+        self.gates = gates or [None] * fingers
 
         # diffusion and implants
         sheet.box("diff", x, y, self.right, y + width)
-        implant = "psdm" if kind == "p" else "nsdm"
+        implant = "psdm" if kind in ("p", "plvt") else "nsdm"
         sheet.box(implant, x - 0.125, y - 0.125, self.right + 0.125, y + width + 0.125)
-        if kind == "nlvt":
+        if kind in ("nlvt", "plvt"):
             sheet.box("lvtn", x - ISLAND_GAP / 2 - 0.02, y - 0.18, self.right + ISLAND_GAP / 2 + 0.02, y + width + GATE_GAP)
 
-        # fingers and gate bar
+        # fingers
         bar_bottom = y + width + GATE_GAP
         self.bar_top = bar_bottom + GATE_BAR
+        middle = (bar_bottom + self.bar_top) / 2
+        self.gate_y = middle
         for k in range(fingers):
             left = x + SD + k * (SD + length)
             sheet.box("poly", left, y - 0.15, left + length, self.bar_top)
-        first, last = x + SD, self.right - SD
-        sheet.box("poly", first, bar_bottom, last, self.bar_top)
-        middle = (bar_bottom + self.bar_top) / 2
-        sheet.cuts("licon", first + 0.1, middle - 0.085, last - 0.1, middle + 0.085)
-        sheet.box("npc", first - 0.1, middle - 0.185, last + 0.1, middle + 0.185)
-        sheet.box("li", first, middle - 0.085, last, middle + 0.085)
-        sheet.cuts("mcon", first + 0.12, middle - 0.085, last - 0.12, middle + 0.085)
-        sheet.box("met1", first, middle - 0.145, last, middle + 0.145)
-        self.gate_y = middle
+
+        # gate bars, one a run of like fingers
+        sheet.box("npc", x + SD - 0.1, middle - 0.185, self.right - SD + 0.1, middle + 0.185)
+        runs = []
+        for k, net in enumerate(self.gates):
+            if runs and runs[-1][0] == net:
+                runs[-1][2] = k
+            else:
+                runs.append([net, k, k])
+        self.gate_runs = []
+        for net, k1, k2 in runs:
+            first = x + SD + k1 * (SD + length)
+            last = x + SD + k2 * (SD + length) + length
+            sheet.box("poly", first, bar_bottom, last, self.bar_top)
+            sheet.cuts("licon", first + 0.1, middle - 0.085, last - 0.1, middle + 0.085)
+            sheet.box("li", first, middle - 0.085, last, middle + 0.085)
+            sheet.cuts("mcon", first + 0.12, middle - 0.085, last - 0.12, middle + 0.085)
+            sheet.box("met1", first, middle - 0.145, last, middle + 0.145)
+            self.gate_runs.append((net, first, last))
+
+        # ties and lines of a row with several gate nets
+        self.gate_lines = {}
+        if len(runs) > 1:
+            for index, (net, k1, k2) in enumerate(runs):
+                if k1 == 0 and net == nets[0] or k2 == fingers - 1 and net == nets[-1]:
+                    edge = self.strips[0] if k1 == 0 and net == nets[0] else self.strips[-1]
+                    sheet.box("met1", edge - STRIP / 2, y + width - 0.3, edge + STRIP / 2, middle + 0.145)
+                    continue
+                if net not in self.gate_lines:
+                    self.gate_lines[net] = middle + 0.75 * (len(self.gate_lines) + 1)
+                _, first, last = self.gate_runs[index]
+                centre = (first + last) / 2
+                sheet.box("met1", centre - 0.16, middle, centre + 0.16, self.gate_lines[net])
+                drop(sheet, centre, self.gate_lines[net])
+            for net, line in self.gate_lines.items():
+                xs = [(first + last) / 2 for run, first, last in self.gate_runs if run == net]
+                sheet.box("met2", min(xs) - 0.16, line - 0.16, max(xs) + 0.16, line + 0.16)
+                self.bar_top = max(self.bar_top, line + 0.16)
 
         # source and drain strips
         for strip in self.strips:
