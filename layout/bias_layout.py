@@ -436,10 +436,13 @@ RZ_LENGTH = 15.0     # two in series
 CY_SIDE   = 70.0
 CD_SIDE   = 60.0
 
-# common-centroid finger orders, one net a source or drain strip
-REFERENCE = ["VSS", "Y", "VSS", "VPC", "VSS", "Y", "VSS", "Y", "VSS", "VPC", "VSS", "Y", "VSS"]
-MIRROR    = ["VDD", "AY", "VDD", "AD", "VDD", "AD", "VDD", "AY", "VDD"]
-CASCODE   = [["AY", "Y", "AY"], ["AD", "D", "AD", "D", "AD"], ["AY", "Y", "AY"]]
+# common-centroid finger orders, one net a source or drain strip, each row
+# ending in a dummy finger on its rail at both sides
+REFERENCE = ["VSS", "VSS", "Y", "VSS", "VPC", "VSS", "Y", "VSS", "Y", "VSS", "VPC", "VSS", "Y", "VSS", "VSS"]
+PAIR      = ["X", "X", "D", "X", "D", "X", "X"]
+MIRROR    = [["VDD", "AD", "VDD", "AY", "VDD", "AD", "VDD"],     # lower row, D Y Y D
+             ["VDD", "AY", "VDD", "AD", "VDD", "AY", "VDD"]]     # upper row, Y D D Y
+CASCODE   = [["VDD", "AY", "Y", "AY"], ["AD", "D", "AD", "D", "AD"], ["AY", "Y", "AY", "VDD"]]
 
 
 def row(sheet, x, y, kind, length, islands, rail):
@@ -449,6 +452,37 @@ def row(sheet, x, y, kind, length, islands, rail):
         devices.append(Mos(sheet, devices[-1].right + ISLAND_GAP, y, kind, FINGER, length, nets))
     devices.append(dummy(sheet, devices[-1].right + ISLAND_GAP, y, kind, FINGER, length, rail))
     return devices
+
+
+def matched_row(sheet, x, y, kind, length, islands, gate, rail):
+    """Islands left to right on one gate net. The first and last fingers of
+    the row are dummies, their gates tied to the rail strips at the ends."""
+    devices = []
+    for k, nets in enumerate(islands):
+        gates = [gate] * (len(nets) - 1)
+        if k == 0:
+            gates[0] = rail
+        if k == len(islands) - 1:
+            gates[-1] = rail
+        left = devices[-1].right + ISLAND_GAP if devices else x
+        devices.append(Mos(sheet, left, y, kind, FINGER, length, nets, gates))
+    return devices
+
+
+def row_width(islands, length):
+    fingers = sum(len(nets) - 1 for nets in islands)
+    return fingers * (SD + length) + len(islands) * SD + (len(islands) - 1) * ISLAND_GAP
+
+
+def gate_line(sheet, spines, devices, net):
+    """Joins a row's bars of one gate net on met1 and runs the gate line of
+    its last island to the spine."""
+    spans = [(first, last) for device in devices for run, first, last in device.gate_runs if run == net]
+    y = devices[0].gate_y
+    sheet.box("met1", spans[0][0], y - 0.145, spans[-1][1], y + 0.145)
+    device = next(device for device in reversed(devices) if net in device.gate_lines)
+    x = max((first + last) / 2 for run, first, last in device.gate_runs if run == net)
+    spines.run(net, x, device.gate_lines[net])
 
 
 def isolated(sheet, devices, bottom, body, tracks, rings):
@@ -478,6 +512,8 @@ def draw_core(layout):
     x0 = 3.0
     points = []
     rings = []
+    gates = []
+    lines = []
 
     # resistors: R with end dummies, Rb and Rz
     r_nets = ["X", "VSS", "VPB", "VPC", "DZ", "VDD"]
@@ -507,56 +543,63 @@ def draw_core(layout):
     n_nets = ["VSS", "Y", "VPC"]
     base = band_base(ring[3], n_nets)
     n_tracks = tracks_below(base, n_nets)
-    reference = row(sheet, x0, base, "n", L_MIRROR, [REFERENCE], "VSS")
+    reference = matched_row(sheet, x0, base, "n", L_MIRROR, [REFERENCE], "X", "VSS")
     ring = (x0 - 1.0, min(n_tracks.values()) - 0.8, reference[-1].right + 1.0, reference[0].bar_top + 1.0)
     tap_ring(sheet, *ring, "p")
     rings.append(("VSS", ring, n_tracks))
     points.append((reference, n_tracks))
-    gates = [(reference[1:2], "X")]
+    lines.append((reference, "X"))
 
-    # M2 and the follower, each in a p-well on its source, isolated by deep n-well
+    # M2 and the follower, each in a p-well on its source, isolated by deep
+    # n-well. M2's gate line crosses the follower 0.75 um above its gate run.
     m_nets = ["X", "D", "VPB", "VDD"]
     base = band_base(ring[3] + 3.0, m_nets)
     m_tracks = tracks_below(base, m_nets)
-    m2 = row(sheet, x0 + 3.6, base, "nlvt", L_CASCODE, [["X", "D", "X", "D", "X"]], "X")
+    m2 = matched_row(sheet, x0 + 3.6, base, "nlvt", L_CASCODE, [PAIR], "Y", "X")
     deep_m2 = isolated(sheet, m2, min(m_tracks.values()) - 0.8, "X", m_tracks, rings)
     points.append((m2, m_tracks))
-    gates.append((m2[1:2], "Y"))
+    lines.append((m2, "Y"))
 
-    follower = Mos(sheet, deep_m2[2] + 6.3 + 3.2, base + 1.0, "nlvt", FINGER, L_CASCODE, ["VDD", "VPB"])
+    follower = Mos(sheet, deep_m2[2] + 6.3 + 3.2, base, "nlvt", FINGER, L_CASCODE, ["VDD", "VPB"])
     deep_mf = isolated(sheet, [follower], min(m_tracks.values()) - 0.8, "VPB", m_tracks, rings)
     points.append(([follower], m_tracks))
     gates.append(([follower], "D"))
     outer = (deep_m2[0] - 0.4, deep_m2[1] - 0.4, deep_mf[2] + 0.4, max(deep_m2[3], deep_mf[3]) + 0.4)
 
-    # pfet mirror and cascodes in one n-well
+    # pfet mirror in two rows under its cascode row, all centred on one axis
     p_nets = ["VDD", "AY", "AD"]
-    base = band_base(max(ring[3], outer[3]) + 4.5, p_nets)
-    p_tracks = tracks_below(base, p_nets)
-    mirror = row(sheet, x0, base, "p", L_MIRROR, [MIRROR], "VDD")
     c_nets = ["VDD", "AY", "AD", "Y", "D"]
-    base = mirror[0].bar_top + 0.5 + 0.7 + 0.8 * (len(c_nets) - 1)
+    mirror_width = row_width(MIRROR[:1], L_MIRROR)
+    cascode_width = row_width(CASCODE, L_CASCODE)
+    axis = x0 + max(mirror_width, cascode_width) / 2
+    base = band_base(max(ring[3], outer[3]) + 4.5, p_nets)
+    mirror_tracks = [tracks_below(base, p_nets)]
+    mirror = []
+    for nets in MIRROR:
+        if mirror:
+            base = max(d.bar_top for d in mirror[-1]) + 0.5 + 0.7 + 0.8 * (len(p_nets) - 1)
+            mirror_tracks.append(tracks_below(base, p_nets))
+        mirror.append(matched_row(sheet, axis - mirror_width / 2, base, "p", L_MIRROR, [nets], "VPB", "VDD"))
+    base = max(d.bar_top for d in mirror[-1]) + 0.5 + 0.7 + 0.8 * (len(c_nets) - 1)
     c_tracks = tracks_below(base, c_nets)
-    cascode = row(sheet, x0, base, "p", L_CASCODE, CASCODE, "VDD")
-    ring = (x0 - 1.0, min(p_tracks.values()) - 0.8, max(mirror[-1].right, cascode[-1].right) + 1.0, cascode[0].bar_top + 1.0)
-    tap_ring(sheet, *ring, "n")
-    sheet.box("nwell", ring[0] - 0.45, ring[1] - 0.45, ring[2] + 0.45, ring[3] + 0.45)
-    rings.append(("VDD", ring, p_tracks))
-    points += [(mirror, p_tracks), (cascode, c_tracks)]
-    gates += [(mirror[1:2], "VPB"), (cascode[1:-1], "VPC")]
+    cascode = matched_row(sheet, axis - cascode_width / 2, base, "p", L_CASCODE, CASCODE, "VPC", "VDD")
+    points += list(zip(mirror, mirror_tracks)) + [(cascode, c_tracks)]
+    lines += [(devices, "VPB") for devices in mirror] + [(cascode, "VPC")]
 
-    # power-down: the VPB and VPC pull-ups in an n-well, the X pull-down in
-    # the substrate a micron higher, so that the PDB gate run clears its gate
+    # power-down: the VPB and VPC pull-ups in the mirror's n-well, the X
+    # pull-down beside it in the substrate a micron higher, so that the PDB
+    # gate run clears its gate. Both sit within the lower mirror row's height,
+    # where no met2 of the rows passes.
     d_nets = ["VSS", "X", "VDD", "VPB", "VPC"]
-    base = band_base(ring[3] + 1.5, d_nets)
+    base = mirror[0][0].y + 5.0
     d_tracks = tracks_below(base, d_nets)
-    lift = Mos(sheet, x0, base, "p", 1.0, 1.0, ["VPB", "VDD", "VPC"])
-    ring = (x0 - 1.0, min(d_tracks.values()) - 0.8, lift.right + 1.0, lift.bar_top + 1.0)
+    lift = Mos(sheet, cascode[-1].right + 1.5, base, "p", 1.0, 1.0, ["VPB", "VDD", "VPC"])
+    ring = (x0 - 1.0, min(mirror_tracks[0].values()) - 0.8, lift.right + 1.0, max(d.bar_top for d in cascode) + 1.0)
     tap_ring(sheet, *ring, "n")
     sheet.box("nwell", ring[0] - 0.45, ring[1] - 0.45, ring[2] + 0.45, ring[3] + 0.45)
-    rings.append(("VDD", ring, d_tracks))
+    rings.append(("VDD", ring, mirror_tracks[0]))
     sink = Mos(sheet, ring[2] + 3.0, base + 1.0, "n", 1.0, 1.0, ["X", "VSS"])
-    ring = (sink.x - 1.0, ring[1], sink.right + 1.0, sink.bar_top + 1.0)
+    ring = (sink.x - 1.0, min(d_tracks.values()) - 0.8, sink.right + 1.0, sink.bar_top + 1.0)
     tap_ring(sheet, *ring, "p")
     rings.append(("VSS", ring, d_tracks))
     points.append(([lift, sink], d_tracks))
@@ -572,6 +615,8 @@ def draw_core(layout):
             spines.hang(items, tracks)
     for devices, net in gates:
         spines.gate(devices, net)
+    for devices, net in lines:
+        gate_line(sheet, spines, devices, net)
     for net, (left, _, _, _), tracks in rings:
         spines.tie(net, left, tracks[net])
 
