@@ -597,9 +597,8 @@ SWITCH_L   = 0.5
 DIODE_W    = 1.5
 DIODE_L    = 14.0
 RF_WIDTH   = 0.35
-RF_LENGTH  = 30.0
+RF_LENGTH  = 24.7
 PIVOT      = 3        # the reference finger, counted from the left
-C_FILTER   = 9994.0   # fF, 10 pF
 CC_LENGTH  = 15.4     # 2 pF over the width of the array
 
 # Row A of each range, left to right. An island is its strip nets, its
@@ -769,11 +768,9 @@ def draw_distribution(layout):
             base = band(sheet, spines, links, row, base, (left, right))
         links.finish([])
 
-    # C_f over the three upper bands, its edges on their outer rings, and
+    # C_f over the whole array, its edges outside every band's ring, and
     # the cascode-line capacitor over the switches
-    length = base - bases[1]
-    width = snap((C_FILTER - 0.38 * length) / (2.0 * length + 0.38))
-    filter_cap = (right - width, bases[1], width, length)
+    filter_cap = (left - 2.5, bases[0], right - left + 2.5, base - bases[0])
     cascode_cap = (left, 0.0, right - left, CC_LENGTH)
     mim(sheet, *filter_cap)
     mim(sheet, *cascode_cap)
