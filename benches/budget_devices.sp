@@ -29,7 +29,7 @@ print m1_vth_mv
 
 * gm/I of the mirror devices
 let core_mirror_gm_id = @m.xdut.xcore.xpd.{$pfet}[gm]/abs(@m.xdut.xcore.xpd.{$pfet}[id])
-let trim_fixed_gm_id = @m.xdut.xtrim.xmf.{$pfet}[gm]/abs(@m.xdut.xtrim.xmf.{$pfet}[id])
+let trim_fixed_gm_id = @m.xdut.xtrim.xmf1.{$pfet}[gm]/abs(@m.xdut.xtrim.xmf1.{$pfet}[id])
 let output_gm_id = @m.xdut.xdist.xbottom0.{$nfet}[gm]/abs(@m.xdut.xdist.xbottom0.{$nfet}[id])
 print core_mirror_gm_id
 print trim_fixed_gm_id

@@ -51,9 +51,9 @@ foreach device xcore.xm1.{$nfet} xcore.xms.{$nfet} xcore.xm2.{$lvt} xcore.xmf.{$
   let core_count = core_count + 0*margin + 1
 end
 
-* trim, fixed and cascode-bias legs
+* trim, the fixed leg's three parallel units and the cascode-bias leg
 let trim_count = 0
-foreach device xtrim.xmf.{$pfet} xtrim.xcf.{$pfet} xtrim.xma.{$pfet} xtrim.xca.{$pfet}
+foreach device xtrim.xmf1.{$pfet} xtrim.xcf1.{$pfet} xtrim.xmf2.{$pfet} xtrim.xcf2.{$pfet} xtrim.xmf3.{$pfet} xtrim.xcf3.{$pfet} xtrim.xma.{$pfet} xtrim.xca.{$pfet}
   unlet vds vdsat margin
   let vds    = @m.xdut.{$device}[vds]
   let vdsat  = @m.xdut.{$device}[vdsat]
@@ -66,6 +66,34 @@ foreach device xtrim.xmf.{$pfet} xtrim.xcf.{$pfet} xtrim.xma.{$pfet} xtrim.xca.{
   if margin < trim_least_v
     let trim_least_v = margin
     set trim_least = $device
+  end
+  let trim_count = trim_count + 0*margin + 1
+end
+
+* trim, the fixed leg's six-unit stack, always conducting
+foreach stack m c
+  unlet vds vdsat margin
+  let vds = 0
+  let stack_count = 0
+  foreach i 1 2 3 4 5 6
+    set device = xtrim.x{$stack}fs_{$i}.{$pfet}
+    unlet device_vds device_vdsat
+    let device_vds   = @m.xdut.{$device}[vds]
+    let device_vdsat = @m.xdut.{$device}[vdsat]
+    let vds = vds + device_vds
+    let stack_count = stack_count + 0*device_vds + 1
+    echo "margins: $device $&device_vds $&device_vdsat in a stack"
+  end
+  set first = xtrim.x{$stack}fs_1.{$pfet}
+  let vdsat  = @m.xdut.{$first}[vdsat]
+  let margin = vds - vdsat
+  if stack_count < 6
+    unlet margin
+  end
+  echo "margins: $first and its stack $&vds $&vdsat $&margin"
+  if margin < trim_least_v
+    let trim_least_v = margin
+    set trim_least = $first
   end
   let trim_count = trim_count + 0*margin + 1
 end
@@ -167,7 +195,7 @@ echo "margins: least of distribution $distribution_least $&distribution_least_v"
 if core_count = 8
   print core_least_v
 end
-if trim_count = 4 + 2*legs_on
+if trim_count = 10 + 2*legs_on
   print trim_least_v
 end
 if distribution_count = 11

@@ -136,6 +136,16 @@ def device_sigma(cell, instance):
     return 1e-3 * pelgrom_sigma(PELGROM_MV_UM[model], width, length)
 
 
+def fixed_leg_sigma():
+    """sigma(Vth) of the trim DAC's fixed leg from its nine units: three single
+    units and a six-unit stack in parallel, each weighted by its share of the
+    leg's current (1, 1, 1 and 1/6 of a unit's); a stack moves by the mean
+    of its units' shifts"""
+    singles = [device_sigma("bias_trim", f"XMF{n}") for n in range(1, 4)]
+    stack = rss([device_sigma("bias_trim", f"XMFS_{n}") for n in range(1, 7)]) / 6
+    return rss(singles + [stack / 6]) / (3 + 1 / 6)
+
+
 @dataclass
 class Mismatch:
     core_m1: float              # M1's own threshold, through the loop
@@ -167,7 +177,7 @@ def mismatch(vgs1, gm1_r, gm_id):
     """Current sigmas from the kit's Pelgrom constants; gm_id holds gm/I of
     the core mirror, the trim fixed leg and the output bottom device."""
     unit = device_sigma("bias_core", "xpd")
-    fixed = trim.FIXED * device_sigma("bias_trim", "XMF")
+    fixed = trim.FIXED * fixed_leg_sigma()
     leg = 8 * trim.STEP * device_sigma("bias_trim", "XM3")
     return Mismatch(
         core_m1=device_sigma("bias_core", "xm1") / vgs1 * core.loop_factor(gm1_r),

@@ -23,8 +23,11 @@ CURRENT_STEP = 0.01
 
 # Devices whose threshold moves an output. Cascodes, switches and the
 # follower move it only through their output resistance and are left out.
+# A group is a series stack; the fixed trim leg is parallel branches of
+# unit stacks, its three single units and its six-unit stack.
 CORE_DEVICES = {"m1": ["xm1"], "py": ["xpy"], "pd": ["xpd"]}
-TRIM_DEVICES = {"fixed": ["xmf"], "bit3": ["xm3"], "bit2": ["xm2_1", "xm2_2"],
+TRIM_DEVICES = {"fixed": [[f"xmf{n}"] for n in range(1, 4)] + [[f"xmfs_{n}" for n in range(1, 7)]],
+                "bit3": ["xm3"], "bit2": ["xm2_1", "xm2_2"],
                 "bit1": [f"xm1_{n}" for n in range(1, 5)], "bit0": [f"xm0_{n}" for n in range(1, 9)]}
 DISTRIBUTION_DEVICES = {"ref": ["xref_bottom"], **{f"out{k}": [f"xbottom{k}"] for k in range(output.OUTPUTS)}}
 
@@ -51,6 +54,16 @@ def stack_sigma(parts):
     return vth_sigma(models.pop(), area, 1.0)
 
 
+def branches_sigma(branches):
+    """Parallel branches, each a series stack of (model, W, L) parts: the
+    leg's threshold shift is the branches' shifts weighted by their share of
+    its current, which goes as each branch's W/L."""
+    sigmas = [stack_sigma(parts) for parts in branches]
+    weights = [1.0 / sum(length / width for _, width, length in parts) for parts in branches]
+    total = sum(weights)
+    return math.sqrt(sum((w / total * s) ** 2 for w, s in zip(weights, sigmas)))
+
+
 def devices(path):
     """Every MOS of a cell netlist by lower-case name: (model, W, L), W in all fingers."""
     found = {}
@@ -75,10 +88,11 @@ def device_sigmas(cells):
                          ("bias_distribution", DISTRIBUTION_DEVICES)):
         table = devices(cells / f"{name}.sp")
         for group, members in groups.items():
-            missing = [member for member in members if member not in table]
+            branches = members if isinstance(members[0], list) else [members]
+            missing = [member for branch in branches for member in branch if member not in table]
             if missing:
                 raise MeasureError(f"{name}: no device {missing[0]}")
-            sigmas[group] = stack_sigma([table[member] for member in members])
+            sigmas[group] = branches_sigma([[table[member] for member in branch] for branch in branches])
     return sigmas
 
 

@@ -50,7 +50,8 @@ def test_pelgrom_sigma_of_an_output_device():
 def test_device_sizes_come_from_the_cells():
     assert budget.cell_device("bias_distribution", "xbottom0") == ("nfet_01v8", 20.0, 8.0)
     assert budget.cell_device("bias_core", "xpd") == ("pfet_01v8", 40.0, 2.0)
-    assert budget.cell_device("bias_trim", "XMF") == ("pfet_01v8", 30.435, 2.0)
+    assert budget.cell_device("bias_trim", "XMF1") == ("pfet_01v8", 9.53, 2.0)
+    assert budget.cell_device("bias_trim", "XMFS_6") == ("pfet_01v8", 9.53, 2.0)
     with pytest.raises(MeasureError, match="no device"):
         budget.cell_device("bias_core", "xnokit")
 

@@ -48,6 +48,21 @@ def test_stack_counts_its_whole_area():
     assert mismatch.stack_sigma(stack) == pytest.approx(mismatch.vth_sigma(PFET, 9.385, 2) / math.sqrt(8))
 
 
+def test_fixed_leg_weights_its_branches_by_current():
+    # three single units and a six-unit stack in parallel: shares 6/19 each and 1/19
+    unit = (PFET, 9.53, 2.0)
+    sigma = mismatch.vth_sigma(PFET, 9.53, 2.0)
+    leg = mismatch.branches_sigma([[unit]] * 3 + [[unit] * 6])
+    assert leg == pytest.approx(sigma * math.sqrt(3 * (6 / 19) ** 2 + (1 / 19) ** 2 / 6))
+    assert mismatch.branches_sigma([[unit] * 8]) == pytest.approx(mismatch.stack_sigma([unit] * 8))
+
+
+def test_fixed_leg_sigma_agrees_with_the_budget(cases):
+    from model import budget
+    sigmas = mismatch.device_sigmas(cases.parent.parent / "cells")
+    assert sigmas["fixed"] == pytest.approx(budget.fixed_leg_sigma(), rel=1e-12)
+
+
 def test_unknown_or_mixed_devices_fail():
     with pytest.raises(MeasureError):
         mismatch.vth_sigma("nokit_nfet", 1, 1)
