@@ -726,7 +726,7 @@ def draw_trim(layout):
         spines.strap(switch, tracks)
         top = gate_tracks(sheet, spines, switch, [f"TRIM{k}" for k in range(4)], switch[0].bar_top + 0.6)
         if kind == "n":
-            ring = (x0 - 1.0, min(tracks.values()) - 0.8, right + 1.0, top + 1.0)
+            ring = (x0 - 1.0, min(tracks.values()) - 0.8, switch[-1].right + 1.0, top + 1.0)
             tap_ring(sheet, *ring, "p")
             spines.tie("VSS", ring[2], tracks["VSS"])
             base = band_base(ring[3] + 2.0, nets)
