@@ -4,79 +4,75 @@
 
 .subckt bias_trim VDD VSS VPB VPC TRIM0 TRIM1 TRIM2 TRIM3 ITRIM ICAS
 
-* Every leg is made of one unit pfet: a mirror device of l=2 on VPB under
-* a cascode of the same width with l=1, one instance each (no m), so that
-* every unit draws its own mismatch. A unit carries 24 % of the core
-* current and a series stack of n units 24/n %. One width for every unit,
-* because the drawn array repeats one device and LVS compares sizes within
-* 1 %.
-* Unit width: the core's mirror device is w=40 l=2 at 10 uA, so code 8
-* (the fixed leg and the 24 % leg, 3 + 1/6 + 1 units) needs about
-* 40 / (4 + 1/6) = 9.6 um. 9.6 um gave 10.074 uA at code 8 at tt, so the
-* width is tuned to 9.53 um, which gives 10.006 uA.
+* Every leg is built of one unit, a mirror device on VPB under a cascode of
+* the same width. Each unit is its own instance, so that it draws its own
+* mismatch. A unit carries 24 % of the core current and a stack of n units
+* 24/n %. Code 8 holds 4 + 1/6 units against the core's 40 um device at
+* 10 uA, about 9.6 um a unit. 9.6 um gave 10.074 uA at code 8 at tt, so the
+* unit is 9.53 um wide, which gives 10.006 uA.
 
-* fixed 76 % leg: three units in parallel (72 %) and a six-unit stack (4 %),
-* as whole 24 % units alone cannot make 76 %
-XMF1    MF1    VPB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ 24 %, one unit
-XCF1    ITRIM  VPC   MF1   VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ its cascode
-XMF2    MF2    VPB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XCF2    ITRIM  VPC   MF2   VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XMF3    MF3    VPB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XCF3    ITRIM  VPC   MF3   VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XMFS_1  MFS_1  VPB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ 4 %, six units in series
-XMFS_2  MFS_2  VPB   MFS_1 VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XMFS_3  MFS_3  VPB   MFS_2 VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XMFS_4  MFS_4  VPB   MFS_3 VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XMFS_5  MFS_5  VPB   MFS_4 VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XMFS_6  MFS_6  VPB   MFS_5 VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XCFS_1  CFS_1  VPC   MFS_6 VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ stacked like its mirror
-XCFS_2  CFS_2  VPC   CFS_1 VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XCFS_3  CFS_3  VPC   CFS_2 VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XCFS_4  CFS_4  VPC   CFS_3 VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XCFS_5  CFS_5  VPC   CFS_4 VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XCFS_6  ITRIM  VPC   CFS_5 VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
+* fixed leg
+* Three single units give 72 %, so a stack of six adds the last 4 %.
+XMF1    MF1    VPB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit
+XCF1    ITRIM  VPC   MF1   VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
+XMF2    MF2    VPB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit
+XCF2    ITRIM  VPC   MF2   VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
+XMF3    MF3    VPB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit
+XCF3    ITRIM  VPC   MF3   VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
+XMFS_1  MFS_1  VPB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit, stack of six
+XMFS_2  MFS_2  VPB   MFS_1 VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit, stack of six
+XMFS_3  MFS_3  VPB   MFS_2 VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit, stack of six
+XMFS_4  MFS_4  VPB   MFS_3 VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit, stack of six
+XMFS_5  MFS_5  VPB   MFS_4 VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit, stack of six
+XMFS_6  MFS_6  VPB   MFS_5 VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit, stack of six
+XCFS_1  CFS_1  VPC   MFS_6 VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
+XCFS_2  CFS_2  VPC   CFS_1 VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
+XCFS_3  CFS_3  VPC   CFS_2 VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
+XCFS_4  CFS_4  VPC   CFS_3 VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
+XCFS_5  CFS_5  VPC   CFS_4 VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
+XCFS_6  ITRIM  VPC   CFS_5 VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
 
-* cascode-bias leg into ICAS: one unit, 24 % of the core current
-XMA     MA     VPB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ one unit
-XCA     ICAS   VPC   MA    VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
+* cascode bias
+XMA     MA     VPB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit
+XCA     ICAS   VPC   MA    VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
 
-* 24 % leg (TRIM3)
-XM3     M3     VPB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ 24 %, one unit
-XC3     ITRIM  G3    M3    VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ its cascode
+* 24 % leg
+XM3     M3     VPB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit
+XC3     ITRIM  G3    M3    VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
 
-* 12 % leg (TRIM2)
-XM2_1   M2_1   VPB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ 12 %, 2 units in series
-XM2_2   M2_2   VPB   M2_1  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XC2_1   C2_1   G2    M2_2  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ stacked like its mirror
-XC2_2   ITRIM  G2    C2_1  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
+* 12 % leg
+XM2_1   M2_1   VPB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit, stack of two
+XM2_2   M2_2   VPB   M2_1  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit, stack of two
+XC2_1   C2_1   G2    M2_2  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
+XC2_2   ITRIM  G2    C2_1  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
 
-* 6 % leg (TRIM1)
-XM1_1   M1_1   VPB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ 6 %, 4 units in series
-XM1_2   M1_2   VPB   M1_1  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XM1_3   M1_3   VPB   M1_2  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XM1_4   M1_4   VPB   M1_3  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XC1_1   C1_1   G1    M1_4  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ stacked like its mirror
-XC1_2   C1_2   G1    C1_1  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XC1_3   C1_3   G1    C1_2  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XC1_4   ITRIM  G1    C1_3  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
+* 6 % leg
+XM1_1   M1_1   VPB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit, stack of four
+XM1_2   M1_2   VPB   M1_1  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit, stack of four
+XM1_3   M1_3   VPB   M1_2  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit, stack of four
+XM1_4   M1_4   VPB   M1_3  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit, stack of four
+XC1_1   C1_1   G1    M1_4  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
+XC1_2   C1_2   G1    C1_1  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
+XC1_3   C1_3   G1    C1_2  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
+XC1_4   ITRIM  G1    C1_3  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
 
-* 3 % leg (TRIM0)
-XM0_1   M0_1   VPB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ 3 %, 8 units in series
-XM0_2   M0_2   VPB   M0_1  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XM0_3   M0_3   VPB   M0_2  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XM0_4   M0_4   VPB   M0_3  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XM0_5   M0_5   VPB   M0_4  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XM0_6   M0_6   VPB   M0_5  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XM0_7   M0_7   VPB   M0_6  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XM0_8   M0_8   VPB   M0_7  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XC0_1   C0_1   G0    M0_8  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ stacked like its mirror
-XC0_2   C0_2   G0    C0_1  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XC0_3   C0_3   G0    C0_2  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XC0_4   C0_4   G0    C0_3  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XC0_5   C0_5   G0    C0_4  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XC0_6   C0_6   G0    C0_5  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XC0_7   C0_7   G0    C0_6  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
-XC0_8   ITRIM  G0    C0_7  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64
+* 3 % leg
+XM0_1   M0_1   VPB   VDD   VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit, stack of eight
+XM0_2   M0_2   VPB   M0_1  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit, stack of eight
+XM0_3   M0_3   VPB   M0_2  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit, stack of eight
+XM0_4   M0_4   VPB   M0_3  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit, stack of eight
+XM0_5   M0_5   VPB   M0_4  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit, stack of eight
+XM0_6   M0_6   VPB   M0_5  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit, stack of eight
+XM0_7   M0_7   VPB   M0_6  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit, stack of eight
+XM0_8   M0_8   VPB   M0_7  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=2    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit, stack of eight
+XC0_1   C0_1   G0    M0_8  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
+XC0_2   C0_2   G0    C0_1  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
+XC0_3   C0_3   G0    C0_2  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
+XC0_4   C0_4   G0    C0_3  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
+XC0_5   C0_5   G0    C0_4  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
+XC0_6   C0_6   G0    C0_5  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
+XC0_7   C0_7   G0    C0_6  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
+XC0_8   ITRIM  G0    C0_7  VDD  sky130_fd_pr__pfet_01v8  w=9.53   l=1    nf=1  ad=2.764  as=2.764  pd=19.64  ps=19.64   $ unit cascode
 
 * cascode gate switches
 XN0     G0     TRIM0 VPC   VSS  sky130_fd_pr__nfet_01v8  w=0.42   l=1    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ long, to keep leakage off VPC

@@ -590,16 +590,14 @@ def draw_core(layout):
 # bias_trim
 # ---------------------------------------------------------------
 
-UNIT_W = 9.53                             # every trim unit, mirror and cascode (cells/bias_trim.sp)
-PITCH = 2 * SD + L_MIRROR + ISLAND_GAP    # one column a unit
+UNIT_W = 9.53                             # every trim unit, mirror and cascode
+PITCH  = 2 * SD + L_MIRROR + ISLAND_GAP   # one column a unit
 
-# Two bands, each a mirror row with its cascode row above, columns left to
-# right with the centre column in the middle. F a single fixed unit, S the
-# fixed leg's stack, A the ICAS unit, 3 2 1 0 the switched legs, D a dummy
-# unit. A leg's mirror stack runs left to right through its columns and its
-# cascode stack back from the last mirror device, so that each leg meets
-# its cascode stack in one column and every other link is a neighbour's
-# strip or one track across the centre.
+# Two bands of a mirror row under its cascode row, columns left to right
+# about the centre one: F a fixed unit, S the fixed stack, A the cascode
+# bias, 3 to 0 the switched legs, D a dummy unit. A stack runs left to right
+# through its mirror devices and back through its cascodes, so it climbs to
+# its cascodes in one column and crosses the centre once in each row.
 BANDS = ["0000113110000", "ASSS2FFF2SSSD"]
 LEGS = {"F": ("VPC", "ITRIM"), "S": ("VPC", "ITRIM"), "A": ("VPC", "ICAS"),
         "3": ("G3", "ITRIM"), "2": ("G2", "ITRIM"), "1": ("G1", "ITRIM"), "0": ("G0", "ITRIM")}
@@ -656,36 +654,33 @@ def draw_band(sheet, spines, legs, x0, base):
         mirror[k] = Mos(sheet, xs[k], base, "p", UNIT_W, L_MIRROR, ["S", "D"])
         cascode[k] = Mos(sheet, xs[k] + 0.5, y_c, "p", UNIT_W, L_CASCODE, ["D", "S"])
 
-    # stacks: mirror source from VDD or the column before, drain on to the
-    # next column; cascodes back from the last column; neighbours by a met1
-    # bridge below the row, the rest by a met2 track over the diffusion
+    # stack links, neighbours on met1 below the row, the others on met2
     tracks = {"m": base + 1.0, "c": y_c + 1.0}
     outputs = {}
     for leg in dict.fromkeys(legs.replace("D", "")):
-        chains = [[k] for k, l in enumerate(legs) if l == leg] if leg in SINGLES else \
-            [[k for k, l in enumerate(legs) if l == leg]]
+        columns = [k for k, name in enumerate(legs) if name == leg]
+        chains = [[k] for k in columns] if leg in SINGLES else [columns]
         for chain in chains:
             vdd_strips.append(mirror[chain[0]].strips[0])
             steps = [("m", mirror[a].strips[1], mirror[b].strips[0], a, b) for a, b in zip(chain, chain[1:])]
             back = chain[::-1]
             steps += [("c", cascode[a].strips[0], cascode[b].strips[1], a, b) for a, b in zip(back, back[1:])]
-            for row, x1, x2, a, b in steps:
+            for level, x1, x2, a, b in steps:
                 if abs(a - b) == 1:
-                    row_y = base if row == "m" else y_c
-                    sheet.box("met1", min(x1, x2) - STRIP / 2, row_y - 0.6, max(x1, x2) + STRIP / 2, row_y)
+                    y = base if level == "m" else y_c
+                    sheet.box("met1", min(x1, x2) - STRIP / 2, y - 0.6, max(x1, x2) + STRIP / 2, y)
                 else:
-                    link(sheet, x1, x2, tracks[row])
-                    tracks[row] += 0.8
-            # the last mirror device up to the first cascode on met3
+                    link(sheet, x1, x2, tracks[level])
+                    tracks[level] += 0.8
+            # mirror to cascode
             top, bottom = mirror[chain[-1]].strips[1], cascode[chain[-1]].strips[1]
             sheet.via(top - 0.16, base + UNIT_W - 0.51, top + 0.16, base + UNIT_W - 0.19, "met1", "met3")
             sheet.via(bottom - 0.16, y_c + 0.19, bottom + 0.16, y_c + 0.51, "met1", "met3")
             sheet.box("met3", bottom - 0.25, base + UNIT_W - 0.6, top + 0.25, y_c + 0.6)
             outputs.setdefault(LEGS[leg][1], []).append(cascode[chain[0]].strips[0])
 
-    # VDD: sources and dummies down to a met1 rail below the mirror row,
-    # over an n-tap strip across the ring that keeps every unit within
-    # 15 um of a well tap (LU.3); cascode dummies on a track of their own
+    # VDD rail over a well tap strip
+    # The strip keeps every unit within 15 um of a well tap (LU.3).
     for x in vdd_strips:
         sheet.box("met1", x - STRIP / 2, base - 1.35, x + STRIP / 2, base)
     sheet.box("met1", min(vdd_strips) - STRIP / 2, base - 1.35, max(vdd_strips) + STRIP / 2, base - 1.05)
@@ -704,7 +699,7 @@ def draw_band(sheet, spines, legs, x0, base):
         spines.run(net, min(strips), tracks["c"])
         tracks["c"] += 0.8
 
-    # gates: VPB along the mirror row, the cascode nets on tracks above
+    # gate lines
     gate_tracks(sheet, spines, [mirror[k] for k in sorted(mirror)], ["VPB"] * len(mirror), mirror[0].gate_y)
     return gate_tracks(sheet, spines, [cascode[k] for k in sorted(cascode)],
                        [LEGS[legs[k]][0] for k in sorted(cascode)], cascode[0].bar_top + 0.6)
@@ -717,7 +712,7 @@ def draw_trim(layout):
     spines = Spines(sheet, ["ITRIM", "ICAS", "VPB", "VDD", "VPC", "G3", "G2", "G1", "G0", "VSS",
                             "TRIM3", "TRIM2", "TRIM1", "TRIM0"], right + 3.0)
 
-    # switches below the array, nfets in the substrate, pfets in the array's n-well
+    # switches below the array
     base = band_base(0.0, ["G0", "G1", "G2", "G3", "VPC", "VSS"])
     for kind, source, rail in (("n", "VPC", "VSS"), ("p", "VDD", "VDD")):
         nets = ["G0", "G1", "G2", "G3", source] + ([rail] if rail != source else [])
