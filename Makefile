@@ -27,15 +27,18 @@ typical: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# drawn core and start-up, never committed
+# drawn blocks, never committed
 layout:
 	$(KLAYOUT_PYTHON) layout/bias_layout.py build/gds
 
-# both configurations run whole, whatever the first one's verdict
+# every configuration run whole, whatever the verdict of the ones before
+CONFIGS := signoff/bias_core.toml signoff/bias_trim.toml signoff/bias_distribution.toml $(CONFIG)
+
 signoff: layout
 	@status=0; \
-	signoff run signoff/bias_core.toml -j $(JOBS) || status=1; \
-	signoff run $(CONFIG) -j $(JOBS) || status=1; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config -j $(JOBS) || status=1; \
+	done; \
 	exit $$status
 
 test: pytest signoff
@@ -107,7 +110,7 @@ records: layout
 # once, outside CI: Magic's antenna check on each drawn cell. The feedback of
 # the extraction (the dummies' missing terminals) is cleared first, so the
 # count is the antenna check's alone.
-ANTENNA_CELLS := bias_core bias_startup
+ANTENNA_CELLS := bias_core bias_startup bias_trim bias_distribution
 
 antenna: layout
 	@mkdir -p build/antenna
