@@ -16,9 +16,9 @@ xr_filter     ITRIM   VNB    VSS          sky130_fd_pr__res_high_po    w=0.35   
 xc_filter     VNB     VSS                 sky130_fd_pr__cap_mim_m3_1   w=66.78   l=98.64   $ 13.2 pF over the whole array, the bottom gates bring VNB to about 22 pF
 
 * cascode gate bias
-* ICAS is the cascode gate line (VNC) itself. The diode leaves about 150 mV
-* of drain margin on each bottom device, and 128 mV at ss, -20 C, 12.1 uA.
-xcas_diode    ICAS    ICAS   VSS     VSS  sky130_fd_pr__nfet_01v8  w=1.5  l=14  ad=0.435  as=0.435  pd=3.58  ps=3.58  $ about 1.0 V at 2.5 uA
+* ICAS is the cascode gate line (VNC) itself. The diode leaves at least
+* 106 mV of drain margin on each bottom device (ff_hot_rhigh, code 15).
+xcas_diode    ICAS    ICAS   VSS     VSS  sky130_fd_pr__nfet_01v8  w=1.5  l=14.6  ad=0.435  as=0.435  pd=3.58  ps=3.58  $ about 1.0 V at 2.4 uA, one trim unit
 xc_cascode    ICAS    VSS                 sky130_fd_pr__cap_mim_m3_1   w=64.28   l=15.4    $ 2 pF, holds VNC against load steps
 
 * power-down
