@@ -107,15 +107,17 @@ records: layout
 	  --mismatch-command "$(RECORDS_MISMATCH)" || status=1; \
 	exit $$status
 
-# once, outside CI: Magic's antenna check on each drawn cell. The feedback of
-# the extraction (the dummies' missing terminals) is cleared first, so the
-# count is the antenna check's alone.
+# once, outside CI: Magic's antenna check on each drawn cell. The cut arrays
+# are flattened as they are read, because Magic recognises a contact only
+# with its layers in one cell. The feedback of the extraction (the dummies'
+# missing terminals) is cleared first, so the count is the antenna check's
+# alone.
 ANTENNA_CELLS := bias_core bias_startup bias_trim bias_distribution
 
 antenna: layout
 	@mkdir -p build/antenna
 	@for cell in $(ANTENNA_CELLS); do \
-	  printf '%s\n' "gds read ../gds/$$cell.gds" "load $$cell" "select top cell" "extract do local" \
+	  printf '%s\n' "gds flatglob cut_*" "gds read ../gds/$$cell.gds" "load $$cell" "select top cell" "extract do local" \
 	    "extract all" "feedback clear" "antennacheck debug" "antennacheck" \
 	    "puts \"$$cell antenna violations: [feedback count]\"" "quit -noprompt" > build/antenna/$$cell.tcl; \
 	  (cd build/antenna && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \

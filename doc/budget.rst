@@ -49,10 +49,9 @@ factor 1/(1 - 1/(gm1 R)), about 1.09 here. The lines are:
      - at most half the step beside the chosen code
 
 Vgs1, R, gm1 R, lambda, s and the code transfer come from the model's block
-runs at the corner. The device areas are those of the cell netlists. The core
-is drawn at the sizes of its netlist (M1 80/2, pfet mirror 40/2), and the trim
-DAC (fixed leg 30.435/2, 24% leg 9.57/2) and the distribution (bottom devices
-20/8) are still schematic.
+runs at the corner. The device areas are those of the cell netlists, at
+which every block is drawn (M1 80/2, pfet mirror 40/2, trim units 9.53/2,
+output bottom devices 20/8).
 
 Before the trim, the mismatch line holds the core (M1 and its pfet pair), the
 DAC's code-8 legs against the core's leg into D, the distribution's reference
@@ -119,17 +118,17 @@ named in section 5. The model's parameters at each corner are these.
      - 1.0885
      - 1.0935
    * - lambda, %/V
-     - +0.0334
+     - +0.0336
+     - +0.0357
+     - +0.0332
      - +0.0354
-     - +0.0331
-     - +0.0355
-     - +0.0445
+     - +0.0448
    * - s, %/V
-     - +0.0358
-     - +0.0360
-     - +0.0380
-     - +0.0376
-     - +0.0366
+     - +0.0332
+     - +0.0291
+     - +0.0333
+     - +0.0311
+     - +0.0310
    * - dVth of M1, mV
      - 0
      - +14.7
@@ -138,7 +137,7 @@ named in section 5. The model's parameters at each corner are these.
      - -14.7
    * - chosen code
      - 8
-     - 11
+     - 12
      - 4
      - 2
      - 14
@@ -156,11 +155,11 @@ The untrimmed output at code 8 is budgeted below, in percent of 10 uA.
      - ss_cold_rlow
      - ff_hot_rhigh
    * - typical untrimmed output
-     - +0.42
-     - +0.42
-     - +0.42
-     - +0.42
-     - +0.42
+     - +0.06
+     - +0.06
+     - +0.06
+     - +0.06
+     - +0.06
    * - nfet threshold
      - +0.00
      - +2.82
@@ -174,29 +173,29 @@ The untrimmed output at code 8 is budgeted below, in percent of 10 uA.
      - +16.33
      - -15.31
    * - remainder
-     - 0.00
-     - +2.80
-     - +0.78
-     - +4.55
-     - +1.71
+     - +0.00
+     - +2.67
+     - +0.91
+     - +4.21
+     - +1.95
    * - mirror mismatch, 3 sigma
-     - +/-3.84
-     - +/-3.94
-     - +/-3.69
-     - +/-3.57
-     - +/-4.05
+     - ±3.81
+     - ±3.91
+     - ±3.66
+     - ±3.55
+     - ±4.02
    * - sum
-     - +4.25
-     - -13.14
-     - +18.36
-     - +27.63
-     - -20.26
+     - +3.87
+     - -13.58
+     - +18.11
+     - +26.90
+     - -20.34
    * - root sum of squares
-     - 3.86
-     - 16.24
+     - 3.81
+     - 16.20
      - 17.09
-     - 17.55
-     - 16.22
+     - 17.45
+     - 16.23
    * - within -21.5 to +38.2
      - pass
      - pass
@@ -218,11 +217,11 @@ moved over 0.4 V to VDD and the supply over 1.62 to 1.98 V after the trim.
      - ss_cold_rlow
      - ff_hot_rhigh
    * - mirror mismatch, 3 sigma
-     - +/-0.73
-     - +/-0.77
-     - +/-0.69
-     - +/-0.66
-     - +/-0.79
+     - ±0.73
+     - ±0.77
+     - ±0.69
+     - ±0.66
+     - ±0.79
    * - channel-length modulation
      - +0.03
      - +0.03
@@ -236,29 +235,29 @@ moved over 0.4 V to VDD and the supply over 1.62 to 1.98 V after the trim.
      - +0.01
      - -0.01
    * - trim quantization
-     - +0.42
-     - -1.02
-     - +0.83
-     - +1.71
-     - -1.02
+     - +0.06
+     - +1.09
+     - +0.49
+     - +1.03
+     - -1.21
    * - half step
-     - 1.52
-     - 1.37
-     - 1.74
-     - 1.83
-     - 1.28
+     - 1.54
+     - 1.39
+     - 1.72
+     - 1.84
+     - 1.30
    * - sum
-     - +1.19
-     - -1.75
-     - +1.54
-     - +2.41
-     - -1.78
+     - +0.83
+     - +1.89
+     - +1.20
+     - +1.73
+     - -1.97
    * - root sum of squares
-     - 0.84
-     - 1.28
-     - 1.08
-     - 1.83
-     - 1.29
+     - 0.74
+     - 1.33
+     - 0.85
+     - 1.22
+     - 1.45
    * - within +/-5
      - pass
      - pass
@@ -266,10 +265,9 @@ moved over 0.4 V to VDD and the supply over 1.62 to 1.98 V after the trim.
      - pass
      - pass
 
-At tt the 1-sigma mismatch of one output before the trim is 1.28%, of which
-the trim DAC's legs against the core's unit leg give 1.21%, the distribution's
-reference and output devices 0.28% each, the core's pfet pair 0.11% and M1
-0.05%. The DAC's share is common to the four outputs and is removed by the
+At tt the 3-sigma mismatch line is 3.81% before the trim and 0.73% after
+it. Most of it before the trim comes from the trim DAC's legs against the
+core's unit leg, which is common to the four outputs and is removed by the
 search.
 
 3 Model against transistors
@@ -295,19 +293,19 @@ typical corner alone. The figures are these.
      - ss_cold_rlow
      - ff_hot_rhigh
    * - supply change, code 8
-     - 0.0129 / 0.0130
-     - 0.0130 / 0.0124
-     - 0.0137 / 0.0138
-     - 0.0135 / 0.0137
-     - 0.0132 / 0.0129
+     - 0.0119 / 0.0107
+     - 0.0105 / 0.0101
+     - 0.0120 / 0.0116
+     - 0.0112 / 0.0110
+     - 0.0112 / 0.0108
    * - compliance change
-     - 0.0301 / 0.0481
-     - 0.0255 / 0.0418
-     - 0.0358 / 0.0631
-     - 0.0255 / 0.1105
-     - 0.0481 / 0.0574
+     - 0.0303 / 0.0477
+     - 0.0257 / 0.0415
+     - 0.0359 / 0.0626
+     - 0.0255 / 0.1084
+     - 0.0483 / 0.0577
    * - pair mismatch sigma
-     - 0.399 / 0.367
+     - 0.399 / 0.400
      -
      -
      -
@@ -323,40 +321,32 @@ typical corner alone. The figures are these.
 ==============
 
 Every line of the run is within its limit and every comparison within its
-tolerance. Three points remain worth knowing.
+tolerance. Two points remain worth knowing.
 
 The model's compliance line reads a quarter of the transistors' change at
-ss_cold_rlow (0.026% against 0.111%). The model's lambda is a straight-line
+ss_cold_rlow (0.026% against 0.108%). The model's lambda is a straight-line
 slope through 0.9 V, and the output at the corner with the largest current
 droops near 0.4 V, which a straight line does not follow. The difference is
-0.085 percentage point, inside the tolerance.
+0.083 percentage point, inside the tolerance.
 
-The remainder before the trim reaches +4.6% at ss_cold_rlow, so the two
+The remainder before the trim reaches +4.2% at ss_cold_rlow, so the two
 linear lines explain the untrimmed current only to within that. The documented
 -15% of res_high_po gives +16.3% of current to first order, while
 1/(1 - 0.15) is +17.6% before the loop factor, and M1's overdrive moves with
 mobility at the slow corner.
 
-The transistors' pair mismatch sigma at tt is 0.367%, where the run before the
-power-down and second-range devices gave 0.400%. The model's 0.399% did not
-move, and the new devices carry no current with PD and RANGE low. Their
-devices still take mismatch draws from the fixed seeds, which moves the draws
-of the devices listed after them, so the 30 samples are most likely a
-different set. The two sigmas differ by 9%, well inside the 30% tolerance.
-
 5 Run
 =====
 
-The figures above are from ``make budget`` of 2026-12-25 on commit 201f4f3,
-the macro with its power-down and second-range devices. It runs ``signoff sim
+The figures above are from ``make budget`` of 2026-12-25 on commit d3ce199,
+the macro with all four leaf blocks drawn. It runs ``signoff sim
 signoff/dapple_bias.toml model supply compliance mismatch --at temp=27 -j 2``
 and ``signoff sim benches/budget.toml budget_devices --schematic --at temp=27
 -j 2`` at all five corners, then ``python3 -m model.budget build/budget
-build/budget_devices``. The core and start-up were simulated from their drawn
-layout, the trim DAC and distribution from their schematics. Against the
-previous run, on commit 17e7dc1, only the transistors' pair sigma moved
-noticeably. The lambda at ff_hot_rhigh went from +0.0443 to +0.0445 %/V, and
-no line of the budget changed in its second decimal. An earlier run on commit
-c386a68, whose core block ran without its start-up, gave a supply coefficient
-of 0.0764 %/V at ff_hot_rhigh and a model supply line twice the transistors'
-change there.
+build/budget_devices``. The first four benches simulate the four blocks as
+extracted from their layout, and budget_devices reads device sizes and
+operating points from the schematics. Against the previous run, on commit
+201f4f3 with the trim DAC and distribution from their schematics, the
+typical untrimmed output fell from +0.42% to +0.06% (the trim unit is
+sized for 10.006 uA at code 8), the supply coefficient s fell from 0.036 to
+0.030 %/V, and the transistors' pair sigma went from 0.367% to 0.400%.

@@ -22,8 +22,8 @@ until I R equals the gate-source voltage of M1, a wide nfet_01v8 running a
 few kT/q above threshold, so I is close to Vth/R. A 4-bit trim DAC copies I
 from the core's cascoded pfet mirror, scaled by 0.76 + 0.03 code, into four
 wide-swing cascoded nfet mirrors. The output gate line is filtered by
-30 kohm, 10 pF and the gates of the output devices. A start-up circuit kicks
-the core out of its zero-current state and then releases, leaving
+25.5 kohm, 13.2 pF and the gates of the output devices. A start-up circuit
+kicks the core out of its zero-current state and then releases, leaving
 picoamperes behind.
 
 2 Pins
@@ -95,12 +95,15 @@ come from the loop bench of the run named in section 9.
 ------------
 
 The trim DAC sets ITRIM = I (0.76 + 0.03 code). Code 8 is nominal, code 0
-gives -24% and code 15 gives +21%. The fixed 76% leg and the 24% leg are single
-devices, and the 12, 6 and 3% legs are series stacks of 2, 4 and 8 devices,
-because a narrow pfet_01v8 does not scale with width. Each switched leg is
-turned on and off at its cascode gate, which goes to VPC through an nfet or
-to VDD through a pfet, so no switch carries leg current. An untrimmed 25%
-leg (ICAS) biases the output cascodes.
+gives -24% and code 15 gives +21%. Every leg is built of one unit, a
+9.53/2 pfet mirror device under a 9.53/1 cascode, which carries 24% of the
+core current. The 24% leg is one unit, and the 12, 6 and 3% legs are series
+stacks of 2, 4 and 8 units, because a narrow pfet_01v8 does not scale with
+width. The fixed 76% leg is three units in parallel with a stack of six
+(72% and 4%). Each switched leg is turned on and off at its cascode gate,
+which goes to VPC through an nfet or to VDD through a pfet, so no switch
+carries leg current. One more unit, untrimmed (ICAS, 24%), biases the
+output cascodes.
 
 The transfer at the typical corner and 27 C is listed below, from the trim
 bench of the run named in section 9.
@@ -117,13 +120,13 @@ bench of the run named in section 9.
      - 12
      - 15
    * - IOUT (uA)
-     - 7.632
-     - 8.835
-     - 9.737
-     - 10.042
-     - 10.342
-     - 11.245
-     - 12.147
+     - 7.606
+     - 8.794
+     - 9.699
+     - 10.006
+     - 10.311
+     - 11.194
+     - 12.099
 
 .. image:: plots/trim_transfer.png
 
@@ -133,11 +136,10 @@ bench of the run named in section 9.
 The reference branch is a wide-swing cascode diode: ITRIM enters the drain
 of a 20/1 cascode above a 20/8 bottom device whose gate is on ITRIM. The
 output bottom devices (20/8, 160 um2 each, for matching and flicker noise)
-take their gate line VNB from ITRIM through R_f = 30 kohm, with C_f = 10 pF
-to VSS. The eight bottom gates on VNB add about 7 pF (0.89 pF each in
-saturation), so the filter's time constant is near 0.55 us, a pole near
-290 kHz. The cascode gate line VNC is set by ICAS in a 1.5/14 diode and
-carries 2 pF.
+take their gate line VNB from ITRIM through R_f = 25.5 kohm, with C_f =
+13.2 pF to VSS. The eight bottom gates on VNB add about 8 pF, so the
+filter's time constant is near 0.56 us, a pole near 280 kHz. The cascode
+gate line VNC is set by ICAS in a 1.5/14.6 diode and carries 2 pF.
 
 3.4 Start-up
 ------------
@@ -203,12 +205,12 @@ The rows of the specification are given below with each output held at
 the tt corner (1.8 V, 27 C). The worst column is the worst over the five
 corners, where the corners are tt, ss_cold (ss, 1.62 V, -20 C, passives
 high), ff_hot (ff, 1.98 V, 85 C, passives low), ss_cold_rlow and
-ff_hot_rhigh (passives crossed). The core and start-up are simulated as
-extracted from their layout, with the wiring capacitance that Magic finds,
-and the trim DAC and distribution from their schematics with estimated wire
-loads. The source column says whether a figure comes from the transistors
-with the extracted core or from the error model. Every figure comes from the
-run named in section 9.
+ff_hot_rhigh (passives crossed). All four leaf blocks are simulated as
+extracted from their layout, with the wiring capacitance that Magic finds.
+The source column says whether a figure comes from the transistors or from
+the error model. The last three rows belong to the configurations of the
+drawn blocks, which simulate one block as extracted and the others from
+their schematics. Every figure comes from the run named in section 9.
 
 .. list-table::
    :header-rows: 1
@@ -222,88 +224,106 @@ run named in section 9.
      - Source
    * - Output current after trim, 27 C
      - 9.5 to 10.5 uA
-     - 10.04
-     - 10.17
-     - ss_cold_rlow (lowest 9.90 at ss_cold)
-     - extracted core
+     - 10.01
+     - 9.88
+     - ff_hot_rhigh (highest 10.11 at ss_cold)
+     - extracted
    * - Output current at code 8, 27 C, driving a VCO
      - 7.85 to 13.8 uA
-     - 10.04
+     - 10.01
      - 8.37
-     - ff_hot_rhigh (12.42 at ss_cold_rlow)
-     - extracted core
+     - ff_hot_rhigh (12.34 at ss_cold_rlow)
+     - extracted
    * - Output change over 1.62 to 1.98 V, codes 0, 8, 15
      - at most 2 %
-     - 0.013
-     - 0.017
+     - 0.011
+     - 0.016
      - ff_hot, code 8
-     - extracted core
+     - extracted
    * - Supply sensitivity at 1 MHz, codes 0, 8, 15
      - at most 10 %/V
-     - 2.94 to 3.30
-     - 4.89
+     - 3.58 to 3.82
+     - 5.12
      - ff_hot_rhigh, code 15
-     - extracted core
+     - extracted
    * - Start-up, 1 us and 1 ms ramps, -20 and 85 C
      - at most 10 us
-     - 4.47
-     - 5.62
+     - 4.81
+     - 6.01
      - ff_hot_rhigh, 1 us, 85 C
-     - extracted core
+     - extracted
    * - Output noise at 100 kHz (.noise estimate)
      - at most 10 pA/rtHz
-     - 4.28
-     - 4.83
+     - 4.13
+     - 4.68
      - ss_cold_rlow
-     - extracted core
+     - extracted
    * - Output pair mismatch sigma, before trim
      - at most 1.5 %
-     - 0.37
-     - 0.37
+     - 0.40
+     - 0.40
      - tt, 30 seeds
-     - extracted core
+     - extracted
    * - Quiescent current, codes 0 and 15
      - at most 60 uA
-     - 35.2 and 39.7
-     - 39.7
+     - 35.1 and 39.6
+     - 39.6
      - tt only
-     - extracted core
+     - extracted
    * - Output change from 0.4 V to VDD
      - at most 2 %
      - 0.048
-     - 0.118
+     - 0.117
      - ff_hot
-     - extracted core
+     - extracted
    * - Core phase margin, both loops
      - at least 45 deg
-     - 74.7 and 77.1
-     - 68.6
+     - 74.0 and 77.0
+     - 65.6
      - ff_hot, follower loop
-     - extracted core
+     - extracted
    * - Least working supply, codes 0, 8 and 15 (own row)
      - at most 1.52 V
      - 1.36
      - 1.50
      - ss_cold_rlow
-     - extracted core
+     - extracted
    * - Model against transistors, worst output, both ranges
      - at most 2 %
-     - 0.033
-     - 0.106
+     - 0.031
+     - 0.105
      - ff_hot
-     - model and extracted core
+     - model and extracted
    * - Model's output current after its own trim search (own row)
      - 9.5 to 10.5 uA
-     - 10.04
-     - 9.90 and 10.17
-     - ss_cold and ss_cold_rlow
+     - 10.01
+     - 9.88 and 10.11
+     - ff_hot_rhigh and ss_cold
      - model
    * - VCO pushing against a divider bias (stretch)
      - at most 0.5
      - 0.010
      - 0.059
      - ss_cold_rlow
-     - extracted core
+     - extracted
+   * - Trim DAC drawn alone, output after trim, 27 C
+     - 9.5 to 10.5 uA
+     - 10.01
+     - 9.91
+     - ff_hot_rhigh
+     - extracted trim DAC
+   * - Distribution drawn alone, pair mismatch sigma
+     - at most 1.5 %
+     - 0.38
+     - 0.38
+     - tt, 30 seeds
+     - extracted distribution
+   * - Core and start-up drawn alone, start-up
+     - at most 10 us
+     - 4.68
+     - 5.83
+     - ff_hot_rhigh, 1 us, 85 C
+     - extracted core and start-up
 
 4.1 Trim code change while running
 ----------------------------------
@@ -538,43 +558,42 @@ half a trim step remain, as given below against the 5% of the specification.
      - +0.01
      - -0.01
    * - trim quantization
-     - +0.42
-     - -1.02
-     - +0.83
-     - +1.71
-     - -1.02
+     - +0.06
+     - +1.09
+     - +0.49
+     - +1.03
+     - -1.21
    * - sum
-     - +1.19
-     - -1.75
-     - +1.54
-     - +2.41
-     - -1.78
+     - +0.83
+     - +1.89
+     - +1.20
+     - +1.73
+     - -1.97
    * - root sum of squares
-     - 0.84
-     - 1.28
-     - 1.08
-     - 1.83
-     - 1.29
+     - 0.74
+     - 1.33
+     - 0.85
+     - 1.22
+     - 1.45
 
-The worst sum, +2.41% at ss_cold_rlow, is within the 5% of the
+The worst sum, -1.97% at ff_hot_rhigh, is within the 5% of the
 specification. The model's supply and compliance lines agree with the
 macro's own supply and compliance benches, and its pair mismatch sigma at tt
-(0.399%) with the mismatch bench (0.367%). The bench read 0.400% before the
-power-down and second-range devices were added, whose own mismatch draws
-change the fixed-seed samples. These figures come from ``make budget`` of
-2026-12-25 on commit 201f4f3, given in full with the method in the
-dapple-bias error budget. A model sample of 2,000 mismatch draws at each
-corner puts every trimmed output within 9.71 to 10.24 uA, and the trim line
-is monotonic at every code and temperature, with DNL and INL below
-0.27 LSB. These come from ``make records`` of 2026-12-25 on commit 201f4f3,
-in the dapple-bias model records.
+(0.399%) with the mismatch bench (0.400%). These figures come from ``make
+budget`` of 2026-12-25 on commit d3ce199, with all four leaf blocks
+extracted, and are given in full with the method in the dapple-bias error
+budget. A model sample of 2,000 mismatch draws at each corner puts every
+trimmed output within 9.70 to 10.24 uA, and the trim line is monotonic at
+every code and temperature, with DNL below 0.26 LSB and INL below 0.47 LSB.
+These come from ``make records`` of 2026-12-25 on commit d3ce199, in the
+dapple-bias model records.
 
 5 Power-down and second range
 =============================
 
 The two modes are judged by the project's own rows below, at every corner
-unless stated, with the core and start-up extracted and the trim DAC and
-distribution from their schematics, in the run named in section 9. The
+unless stated, with all four leaf blocks extracted, in the run named in
+section 9. The
 specification's rows of section 4 are held with PD and RANGE low. The
 power-down rows enter power-down from the running state and average over
 whole ripple periods from 38 to 48 us after PD rises, because the ripple
@@ -593,18 +612,18 @@ starts from PD held high through the supply ramp.
      - Worst at
    * - Supply current with PD high, code 15, RANGE high (pd_supply)
      - at most 20 nA
-     - 0.26
-     - 0.80
-     - ss_cold_rlow
+     - 0.72
+     - 1.12
+     - ff_hot
    * - Current into each output with PD high (pd_output)
      - at most 1 nA
-     - 0.14
-     - 0.14
-     - tt
+     - 0.16
+     - 0.17
+     - ff_hot_rhigh
    * - Wake from PD falling, -20 and 85 C, both ranges (pd_wake)
      - at most 10 us
-     - 5.17 to 5.52
-     - 7.11
+     - 5.37 to 6.09
+     - 7.58
      - ss_cold, 85 C, RANGE low
    * - Output with RANGE high over RANGE low (range_ratio)
      - 1.96 to 2.04
@@ -614,36 +633,37 @@ starts from PD held high through the supply ramp.
    * - Output change from 0.4 V to VDD, RANGE high (range_compliance)
      - at most 2 %
      - 0.048
-     - 0.118
+     - 0.117
      - ff_hot
    * - Output pair mismatch sigma, RANGE high (range_mismatch)
      - at most 1.5 %
-     - 0.24
-     - 0.24
+     - 0.26
+     - 0.26
      - tt, 30 seeds
    * - Output at code 8, RANGE high, driving a VCO (range_function_typical)
      - 19 to 21 uA
-     - 20.09
-     - 20.09
+     - 20.02
+     - 20.02
      - tt only
    * - The same at every corner, 27 C (range_function_corners)
      - 15.7 to 27.6 uA
-     - 20.09
-     - 16.75
-     - ff_hot_rhigh (24.83 at ss_cold_rlow)
+     - 20.02
+     - 16.74
+     - ff_hot_rhigh (24.68 at ss_cold_rlow)
    * - Start-up with RANGE high, both ramps, -20 and 85 C (range_startup)
      - at most 10 us
-     - 4.13
-     - 5.31
+     - 4.57
+     - 5.74
      - ff_hot_rhigh, 1 us, 85 C
 
-The range ratio is exactly 2 within the printed digits, because the trim
-DAC and the distribution are still simulated from their schematics, where the
-second pairs equal the first. Their mismatch is held by range_mismatch
-instead. With RANGE high each second cascode gate stays within 0.01 mV of
-VNC at the end of every wake, start-up and VCO run, against a bound of
-10 mV. The RANGE-high VCO load has input devices of twice the
-width (32/8), which keep IOUT at 0.574 V at ss_cold_rlow with 24.8 uA.
+The range ratio is 2.000 within the printed digits on the extracted
+distribution too, because each second pair is drawn as a copy of the first
+pair, in the same point-symmetric pattern and under the same plate. Their
+mismatch is held by range_mismatch instead. With RANGE high each second
+cascode gate stays within 0.011 mV of VNC at the end of every wake,
+start-up and VCO run, against a bound of 10 mV. The RANGE-high VCO load has
+input devices of twice the width (32/8), which keep IOUT at 0.576 V at
+ss_cold_rlow with 24.7 uA.
 
 The output noise at 100 kHz with RANGE high is 8.00 pA/rtHz at tt and
 9.05 pA/rtHz at worst (ss_cold_rlow), for twice the current, from
@@ -748,12 +768,10 @@ sign-off.
 7 Area
 ======
 
-The core and the start-up are drawn, and their areas below are the bounding
-boxes of the drawn cells. The trim DAC and the distribution are not drawn
-yet, so their areas are estimates. The distribution is set by its two MIM
-capacitors (10 pF and 2 pF) with its devices under and beside them. The
-trim DAC holds 38 pfet fingers of about 10 um and eight small switches in
-two rows beside a spine channel.
+All four leaf blocks are drawn by one klayout.db script (``make layout``).
+The areas below are the bounding boxes of the drawn cells. The top cell,
+which places the four blocks with their wiring, is not drawn yet, so the
+macro's area is an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -764,60 +782,97 @@ two rows beside a spine channel.
      - Contents
    * - bias_core
      - 9733 um2
-     - 11 transistors, 10 resistor segments and the two MIM capacitors over
-       them
+     - 11 transistors and their dummies, 10 resistor segments and the two
+       MIM capacitors over them
    * - bias_startup
      - 1430 um2
      - 10 transistors and a 10 x 10 um MIM capacitor
-   * - bias_distribution (estimate)
-     - about 9,000 um2
-     - 71 x 71 um and 32 x 32 um MIM capacitors, 35 transistors and the
-       filter resistor
-   * - bias_trim (estimate)
-     - about 3,500 um2
-     - pfet legs in two rows, switches and spines
+   * - bias_trim
+     - 4783 um2
+     - 50 unit pfets, a dummy unit and end dummies, and 8 switches
+   * - bias_distribution
+     - 9386 um2
+     - 36 output and reference fingers of 10 um with their dummies, 16
+       switches, the VNC diode, the filter resistor, and C_f (13.2 pF) and
+       the VNC capacitor (2 pF) over them
    * - macro (estimate)
-     - about 24,000 um2
+     - about 27,000 um2
      - the four blocks and their wiring
 
 In bias_core the devices stand in bands under the two MIM capacitors (9.8 pF
 on Y, 7.2 pF on D), whose area sets the size of the cell. The pfet mirror
-devices into Y and D are interdigitated in common centroid (ABBA) with a
-dummy at each row end, and their cascodes likewise. M1 and its half copy
-MS share one row in the order A B A A B A, between dummies. The eight
-segments of R lie in one row with a dummy segment at each end, beside Rb and
-Rz. M2 and the follower each sit in a p-well tied to its source, isolated by
-deep n-well with an n-well ring on VDD. The power-down pull-ups of VPB and
-VPC and the pull-down of X stand in one more band above the pfet cascodes,
-still under the capacitors. Tap rings tie the substrate to VSS and the
-n-wells to VDD. Every net reaches a vertical met1 spine right of the
-devices, where the ports are labelled. In bias_startup the PD inverter and
-the N pull-down sit beside the kick, seed and drain devices, and the series
-cut beside the pull-up chain in its n-well. The picture below shows
-bias_core (left) and bias_startup.
+lies in two rows, [Y D D Y] over [D Y Y D], so linear, quadratic and cross
+gradients cancel and each leg has two fingers at a diffusion edge. Each
+row ends in a dummy finger on its own diffusion, and the cascode row, in
+the order Y Y D D D D Y Y, is centred over the mirror. M1 and its half copy
+MS share one row in the order A B A A B A, with dummies on the row's
+diffusion. The eight segments of R lie in one row with a dummy segment at
+each end, beside Rb and Rz. M2 and the follower each sit in a p-well tied to
+its source, isolated by deep n-well with an n-well ring on VDD. The
+power-down pull-ups of VPB and VPC sit in the mirror's n-well beside the
+lower mirror row, and the pull-down of X beside them.
+
+The trim DAC is one array of unit devices in two bands, each a row of 13
+mirror devices (9.53/2) under a row of their cascodes (9.53/1). Every leg
+is split in halves mirrored about the centre column, which holds the 24%
+unit in one band and the odd fixed unit in the other. The order of the
+lower band is 0 0 0 0 1 1 3 1 1 0 0 0 0 and of the upper band
+A S S S 2 F F F 2 S S S D, where the digits are the switched legs, F a fixed
+unit, S a unit of the fixed leg's stack, A the ICAS unit and D a dummy unit.
+Every row ends in a dummy, and the switches stand below the array.
+
+In bias_distribution the 20 um bottom (L = 8 um) and cascode (L = 1 um)
+devices are two 10 um fingers each, in two rows point-symmetric about the
+reference, [D O0 O1 R O2 O3 D] over [D O3 O2 R O1 O0 D], each bottom under
+its cascode. The second-range pairs take the same pattern in two more rows,
+with a dummy in the reference's place. C_f covers the whole array, its
+edges outside every row, so every finger sees the same metal above it. The
+switches, the RANGE inverter, the VNC diode and R_f stand in one row below
+the array, under the VNC capacitor.
+
+Tap rings tie the substrate to VSS and the n-wells to VDD, and only VSS taps
+the substrate. Every net reaches a vertical met1 spine right of the
+devices, where the ports are labelled. The picture below shows, from left to
+right, bias_core, bias_distribution, bias_startup and bias_trim.
 
 .. image:: plots/layout.png
 
 The picture is drawn from build/gds by ``doc/plots/layout_plot.py``
-(``make plots``). The areas come from ``signoff run signoff/bias_core.toml
--j 3``, the run named in section 9.
+(``make plots``). The areas come from the run named in section 9.
 
 8 Verification
 ==============
 
 Every row of sections 4 and 5 is a row of ``signoff run
-signoff/dapple_bias.toml``, run at all five corners, with 30 fixed mismatch
-seeds for the two pair-mismatch rows. The error model is one bench of that
-run: at each corner it takes its parameters from block simulations of the
-core, trim DAC and distribution, then compares itself with the whole macro
-at code 8 and its chosen code, outputs at 0.4 V, 0.9 V and VDD, supplies of
-1.62 and 1.98 V, and with RANGE high at 0.9 V and the corner's supply. The
-drawn cells are checked by ``signoff run signoff/bias_core.toml``: zero DRC
-errors in KLayout's deck and in Magic's full rules, an LVS match of both
-cells, and the start-up row on the extracted core and start-up (5.62 us at
-worst, ff_hot_rhigh, 1 us ramp, 85 C, against at most 10 us).
+signoff/dapple_bias.toml``, run at all five corners with all four leaf blocks
+extracted, with 30 fixed mismatch seeds for the two pair-mismatch rows. The
+error model is one bench of that run: at each corner it takes its parameters
+from block simulations of the core, trim DAC and distribution, then compares
+itself with the whole macro at code 8 and its chosen code, outputs at 0.4 V,
+0.9 V and VDD, supplies of 1.62 and 1.98 V, and with RANGE high at 0.9 V and
+the corner's supply. Each drawn block has its own configuration, which
+checks it with zero DRC errors in KLayout's deck and in Magic's full rules,
+an LVS match, and one row on its extraction inside the macro, as listed
+below.
 
-Some checks were not run, and some blocks are not yet in their final form.
+.. list-table::
+   :header-rows: 1
+   :widths: 32 38 30
+
+   * - Configuration
+     - Row
+     - Worst figure
+   * - signoff/bias_core.toml (core and start-up)
+     - core_startup, start-up at every corner, both ramps, -20 and 85 C
+     - 5.83 us at ff_hot_rhigh, 1 us ramp, 85 C (at most 10 us)
+   * - signoff/bias_trim.toml
+     - trim_iout, each output after the trim search at 27 C
+     - 9.91 uA at ff_hot_rhigh (9.5 to 10.5 uA)
+   * - signoff/bias_distribution.toml
+     - distribution_mismatch, sigma of (I0 - I3) over their mean, 30 seeds
+     - 0.38% at tt (at most 1.5%)
+
+Some checks were not run, and some parts are not yet in their final form.
 They are listed below with the reason.
 
 .. list-table::
@@ -828,8 +883,8 @@ They are listed below with the reason.
      - Status
    * - Antenna rules
      - Not part of the sign-off's DRC. Magic's antenna check was run once
-       outside CI by ``make antenna`` on commit 4a1f19f and found 0
-       violations on bias_core and on bias_startup.
+       outside CI by ``make antenna`` on the layout of commit d3ce199 and
+       found 0 violations on each of the four drawn cells.
    * - Metal and poly density
      - Not run. The drawn cells are blocks of a macro that is not yet
        assembled, and density belongs to the finished tile.
@@ -843,16 +898,17 @@ They are listed below with the reason.
        lowered the supply sensitivity (design notes, section 17), so the
        extracted core is the pessimistic case. A run with the junctions
        added at the bench comes with the top cell.
-   * - Trim DAC and distribution
-     - Simulated from their schematics with estimated wire loads, until
-       they are drawn.
+   * - Top cell and wiring between the blocks
+     - Not drawn yet. The blocks are joined in the netlist of dapple_bias,
+       without the capacitance of the routes between them.
    * - VDD routing over the core
      - Not checked until the top cell is drawn. Capacitance from VDD to X
        moves the supply sensitivity (design review, section 6).
 
-Four planted faults are built, each a patch applied to a copy of the
-project, and each must turn a passing item into a failing one. They are
-listed below.
+Five planted faults are built, each a patch applied to a copy of the
+project, and each must turn a passing item into a failing one. A fault in
+a drawn block patches its layout too, because the macro simulates the
+block's extraction. They are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -862,35 +918,42 @@ listed below.
      - Slip
      - Caught by
    * - output mirror length
-     - output 3's first bottom mirror device at l=7 instead of l=8
-     - iout_trimmed, output 3 at 11.04 uA at ss_cold_rlow
+     - output 3's first bottom mirror device at l=7 instead of l=8, in the
+       schematic and the layout
+     - iout_trimmed, output 3 at 10.97 uA at ss_cold_rlow
    * - trim DAC fixed leg
-     - the 76% leg drawn with two of its three fingers, so about 51%
-     - model_trimmed, 8.05 uA at ff_hot_rhigh, while model_agreement stays
-       at 0.039% there
+     - the fixed leg with two of its three parallel units, in the schematic
+       and the layout, so about 52%
+     - model_trimmed, 8.13 uA at ff_hot_rhigh, while model_agreement stays
+       at 0.037% there
    * - pull-up cut on VSS
      - the start-up's series cut pfet gated by VSS instead of PD, in the
        schematic and the layout, so the pull-up fights the N pull-down in
        power-down
-     - pd_supply, 182 to 511 nA over the corners against 20 nA
+     - pd_supply, 183 to 511 nA over the corners against 20 nA
    * - mirror finger on the other leg
-     - the last finger of the pfet mirror into Y drawn on the leg into D
+     - the drain strip of the last finger of the upper pfet mirror row
+       drawn on the leg into D, with its end dummy
      - LVS of bias_core
+   * - output gates on the reference bar
+     - output 1's bottom fingers drawn on the reference's ITRIM gate bar
+     - LVS of bias_distribution
 
-The caught figures come from the faults check of the run named in section
+The caught figures come from the faults check of the runs named in section
 9. The fixed-leg fault's model_agreement comes from ``signoff sim
-signoff/dapple_bias.toml model --corner ff_hot_rhigh`` on a copy of commit
-e388f99 with the patch applied and the layout rebuilt, and shows why the
+signoff/dapple_bias.toml model --corner ff_hot_rhigh`` on a copy of the
+project with the patch applied and the layout rebuilt, and shows why the
 model's own trimmed current is judged as a row.
 
 9 Revision
 ==========
 
-This revision adds the power-down pin PD and the second output range
-(RANGE), with their rows, and the psrr row at codes 0, 8 and 15. The figures
-of sections 3, 4, 5 and 6.1 come from ``signoff run
-signoff/dapple_bias.toml -j 6`` of 2026-12-25 on commit 064e56b, which ended
-SIGNOFF PASS, and the figures of the drawn cells from ``signoff run
-signoff/bias_core.toml -j 3`` on the same commit, which also ended SIGNOFF
-PASS. Sections 4.1 to 4.4, 5.1 and 6.2, the noise with RANGE high in section 5,
-and the fixed-leg fault's model_agreement in section 8 name their own runs.
+This revision draws the trim DAC on one unit device and the distribution,
+redraws the core's pfet mirror in two rows, and simulates every bench on
+the extraction of all four leaf blocks. The figures of sections 3, 4, 5, 7
+and 8 come from ``make signoff JOBS=6`` of 2026-12-25 on commit d3ce199,
+which ran ``signoff run`` on signoff/bias_core.toml, signoff/bias_trim.toml,
+signoff/bias_distribution.toml and signoff/dapple_bias.toml, and all four
+ended SIGNOFF PASS. Sections 4.1 to 4.4, 5.1 and 6.2, the noise with RANGE
+high in section 5, and the fixed-leg fault's model_agreement in section 8
+name their own runs.

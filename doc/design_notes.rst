@@ -263,3 +263,88 @@ ff_hot_rhigh over codes 0, 8 and 15, against 2.08 to 2.32 and 3.02 to
 --corner tt,ff_hot_rhigh`` on commit 6b87a89 and on a copy with the resistor
 at its old length). Every figure
 stays far inside 10 %/V, and the start-up keeps 5.62 us at worst.
+
+21 Row-end dummies of the core mirror are real devices
+======================================================
+
+The first drawing of the pfet mirror in two rows ([Y D D Y] over
+[D Y Y D]) put its end dummies on the row's own diffusion, and LVS found nine
+pfet groups in the layout against six in the schematic. A row ends on a
+leg's drain strip (AY or AD), so a dummy finger with its gate on VDD shares
+that strip and is an off pfet between the leg and VDD, not a shorted device
+that LVS drops. The schematic now lists the three dummy pairs (xdpy, xdpd
+and xdcy), which add only picoamps of leakage and some junction
+capacitance.
+
+22 The mismatch figure moves with the device count
+==================================================
+
+After the core was redrawn, the mismatch row at tt went from 0.37% to
+0.28%, although the pair (I0 - I3) is set by the distribution alone and the
+core's error is common to every output. The 30 fixed seeds draw the devices
+in netlist order, so any device added to an extracted cell shifts every draw
+after it. One inert shorted dummy added to the old core moved the figure
+from 0.366% to 0.489%. A change of about 0.1 percentage point in a 30-sample
+sigma is sampling spread and is not read as a change of the matching.
+
+23 Distribution fingers not joined in parallel
+==============================================
+
+The first extraction of the drawn distribution held 48 nfets against 30 in
+the schematic. Each 20 um device has one 10 um finger in each of its two
+point-symmetric rows, and each row's bottom and cascode pair had a MID node
+of its own. The MID nodes of the two rows of each range are now joined by
+link spines on the left of the array.
+
+24 Folded filter resistor came out 9% high
+==========================================
+
+R_f drawn as four 7.5 um segments of res_high_po extracted to 33.7 kohm
+against 30.8 kohm for the schematic's single 30 um device, because the
+kit's model gives each segment its own end resistance of about 0.96 kohm.
+R_f is drawn in one piece. A lone 0.35 um resistor also needed its rpm
+widened to 1.28 um (rpm.1a).
+
+25 C_f covered three of the four bands
+======================================
+
+The first drawn distribution sized C_f at 10 pF and laid it over the upper
+three bands of the array, its edges on their tap rings, so the lower row of
+the second-range pairs stood outside the plate. Every device then had one
+finger under the plate and one outside in the second range but both under
+it in the first, a systematic difference between the two ranges. C_f now
+covers the whole array, 66.8 by 98.6 um and about 13.2 pF, and R_f is
+shortened to 25.5 kohm (l = 24.7 um), so that the time constant with the
+eight bottom gates stays near 0.56 us. At ff_hot_rhigh with the drawn
+distribution, the start-up rose from 5.70 to 6.04 us, and the output noise
+at tt fell to 4.15 pA/rtHz with the smaller resistor.
+
+26 One-unit ICAS leg took the bottom devices' margin
+====================================================
+
+With the trim DAC on one unit device, the ICAS leg fell from 25% (a 10 um
+device) to 24% (one 9.53 um unit). VNC fell by about 8.5 mV and the
+least drain margin of the output bottom devices went to 0.098 V at
+ff_hot_rhigh, code 15, under the 0.1 V of the margins record. The diode
+that sets VNC is now 1.5/14.6 instead of 1.5/14, the same current density
+as before, and the margin is 0.106 V.
+
+27 Trim array too far from its well taps
+========================================
+
+The first drawn trim array failed Magic's LU.3 in 36 places, because the
+pfet units of a 50 um wide array were more than 15 um from the n-well ring,
+their only well tap. An n-tap strip now runs under each band's VDD rail,
+contacted to the rail and joined to the ring. Its first drawing ran 0.7 um
+past the ring and broke four rules at the right edge, and it now ends on
+the ring.
+
+28 Trim unit width
+==================
+
+The unit width estimated from the core's 40 um device, 40 / (4 + 1/6) =
+9.6 um, gave 10.074 uA at code 8 at tt. The unit is 9.53 um, which gives
+10.006 uA. A stack of n units does not carry exactly 1/n of a unit, and
+differs from it by up to 3.8% of its own step, so the worst DNL of the
+transistor transfer is 0.13 LSB at ss_cold_rlow (the step from code 7
+to 8), against under 0.05 LSB expected in the plan.

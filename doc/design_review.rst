@@ -358,9 +358,8 @@ found, three on the drawn core and two on the error model.
 The landed macro with its drawn core and start-up, the model and the
 documents were run again and read by three reviewers who had no part in
 them. None found a serious fault in the circuit. The table gives the seven
-findings, what was done, and the run that covers each. Three of them belong
-to the drawing of the remaining blocks and the top cell, and stay open in
-signoff/pending until then.
+findings, what was done, and the run that covers each. Two of them belong
+to the top cell, and stay open in signoff/pending until it is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -393,11 +392,15 @@ signoff/pending until then.
    * - Mirror rows keep one leg on the diffusion edge and on the outside,
        and the cascode row is 4 um off the mirror's centroid.
      - minor
-     - Open, with the drawing of the remaining blocks: the mirror in two
-       rows [Y D D Y] over [D Y Y D], dummy fingers on the same diffusion,
-       the cascode row centred.
-     - Not run yet. The mismatch row holds on today's layout, 0.37% at tt
-       in the run of section 8.
+     - The mirror is drawn in two rows, [Y D D Y] over [D Y Y D], each row
+       ending in a dummy finger on its own diffusion, and the cascode row
+       (Y Y D D D D Y Y) is centred over the mirror. The dummies share a
+       leg's drain strip, so the schematic lists them (design notes,
+       section 21).
+     - Run of section 9: LVS of bias_core matches, core_startup 5.83 us at
+       worst, and the mismatch row 0.40% at tt. The mismatch figure moves
+       with the number of drawn devices, not with the pattern (design
+       notes, section 22).
    * - Core and start-up take 11,080 um2 with 2,100 um2 empty under the
        plates.
      - minor
@@ -436,7 +439,7 @@ The plan for the two modes and for drawing the whole macro was read by one
 reviewer who had no part in it, working by hand calculation. No serious
 fault was found in power-down. The table gives the four findings. Two of
 them are mended in the circuit now, and two belong to the drawing of the
-trim DAC and the distribution.
+trim DAC and the distribution, which are now drawn.
 
 .. list-table::
    :header-rows: 1
@@ -466,19 +469,25 @@ trim DAC and the distribution.
        corners, IOUT at 0.574 V at ss_cold_rlow with 24.8 uA.
    * - A 76% fixed leg cannot be made of whole 24% units.
      - major
-     - Open, with the drawing of the trim DAC: three units in parallel with
-       a six-unit stack.
-     - Not run yet (trim_layout in signoff/pending).
+     - Every leg is built of one 9.53/2 unit under a 9.53/1 cascode, and the
+       fixed leg is three units in parallel with a six-unit stack, its odd
+       unit at the array's centre.
+     - Run of section 9: iout_trimmed 9.88 to 10.11 uA and trim_iout on the
+       drawn DAC 9.91 to 10.08 uA. The transfer is monotonic at every
+       corner, 10.006 uA at code 8 at tt, and the model's records give a
+       worst DNL of 0.25 LSB over -20 to 85 C.
    * - C_f cannot cover the distribution array once it shrinks, and the
        second pairs add gate capacitance to VNB.
      - major
      - R_f is set from the whole VNB capacitance now: 10 pF of C_f and
        about 7 to 8 pF of eight bottom gates (0.89 pF each in saturation,
-       1.12 pF in triode) with 30 kohm, a time constant near 0.55 us. The
-       plate's placement is open with the drawing of the distribution.
-     - Run of section 8: startup 5.62 us and pd_wake 7.11 us at worst,
-       supply_sensitivity 4.89 %/V at worst. The placement is not run yet
-       (distribution_layout in signoff/pending).
+       1.12 pF in triode) with 30 kohm, a time constant near 0.55 us.
+       Drawn, C_f covers the whole array at 13.2 pF, its edges outside
+       every row, and R_f is 25.5 kohm for a time constant near 0.56 us
+       (design notes, section 25).
+     - Run of section 9: distribution_mismatch 0.38%, range_ratio 2.000,
+       startup 6.01 us and pd_wake 7.58 us at worst, supply_sensitivity
+       5.12 %/V at worst.
 
 8 Runs of the power-down and second range
 =========================================
@@ -564,3 +573,14 @@ figure of each row is given below.
      - at most 2 %
      - 0.118 %
      - ff, 85 C, 1.62 V, res low
+
+9 Runs of the drawn blocks
+==========================
+
+The trim DAC and the distribution are drawn, the core's mirror is redrawn,
+and every bench now simulates the extraction of all four leaf blocks. The
+figures of findings 21, 28 and 29 in sections 6 and 7 come from ``make
+signoff JOBS=6`` of 2026-12-25 on commit d3ce199, which ran the
+configurations bias_core, bias_trim, bias_distribution and dapple_bias in
+signoff/, and all four ended SIGNOFF PASS. The trim DAC's DNL comes from ``make
+records`` on the same commit (the dapple-bias model records, section 2).

@@ -56,7 +56,7 @@ writes section 2.2 and its plot from the run's tables.
 
 .. drift record begins, written by doc/plots/make_plots.py drift
 
-These figures come from ``signoff sim benches/drift.toml drift drift_model --corner tt,ss_cold,ff_hot -j 2 --out build/drift`` of 2026-12-25 on commit 201f4f3,
+These figures come from ``signoff sim benches/drift.toml drift drift_model --corner tt,ss_cold,ff_hot -j 2 --out build/drift`` of 2026-12-25 on commit d3ce199 with local changes,
 with the core and start-up simulated from their drawn layout. The chosen code and the drift
 at each corner, of the transistors and of the model, are given below.
 
@@ -81,37 +81,37 @@ at each corner, of the transistors and of the model, are given below.
      - 1.80
      - typical
      - 8
-     - 10.989
-     - 10.042
-     - 8.852
-     - -21.28
-     - -2027
-     - -21.28
-     - -2027
+     - 10.940
+     - 10.006
+     - 8.830
+     - -21.09
+     - -2008
+     - -21.08
+     - -2008
    * - ss_cold
      - ss
      - 1.62
      - high
-     - 11
-     - 10.800
-     - 9.898
-     - 8.752
-     - -20.69
-     - -1971
-     - -20.69
-     - -1971
+     - 12
+     - 11.028
+     - 10.109
+     - 8.942
+     - -20.63
+     - -1965
+     - -20.63
+     - -1965
    * - ff_hot
      - ff
      - 1.98
      - low
      - 4
-     - 11.009
-     - 10.083
-     - 8.912
-     - -20.80
-     - -1981
-     - -20.79
-     - -1980
+     - 10.962
+     - 10.049
+     - 8.891
+     - -20.62
+     - -1964
+     - -20.61
+     - -1963
 
 At every corner measured the current falls steadily from -20 to 85 C. The four outputs
 agree to the last digit given, since the run has no mismatch.
@@ -130,67 +130,67 @@ The mean of the four outputs and their spread at each corner's code are listed b
      - ff_hot: IOUT (uA)
      - ff_hot: spread (nA)
    * - -20
-     - 10.989
+     - 10.940
      - 0.000
-     - 10.800
+     - 11.028
      - 0.000
-     - 11.009
+     - 10.962
      - 0.000
    * - -5
-     - 10.688
+     - 10.644
      - 0.000
-     - 10.514
+     - 10.737
      - 0.000
-     - 10.715
+     - 10.673
      - 0.000
    * - 10
-     - 10.386
+     - 10.346
      - 0.000
-     - 10.227
+     - 10.444
      - 0.000
-     - 10.420
+     - 10.382
      - 0.000
    * - 25
-     - 10.082
+     - 10.046
      - 0.000
-     - 9.937
+     - 10.148
      - 0.000
-     - 10.122
+     - 10.088
      - 0.000
    * - 27
-     - 10.042
+     - 10.006
      - 0.000
-     - 9.898
+     - 10.109
      - 0.000
-     - 10.083
+     - 10.049
      - 0.000
    * - 40
-     - 9.777
+     - 9.745
      - 0.000
-     - 9.644
+     - 9.850
      - 0.000
-     - 9.823
+     - 9.792
      - 0.000
    * - 55
-     - 9.470
+     - 9.442
      - 0.000
-     - 9.349
+     - 9.550
      - 0.000
-     - 9.521
+     - 9.494
      - 0.000
    * - 70
-     - 9.162
+     - 9.137
      - 0.000
-     - 9.052
+     - 9.247
      - 0.000
-     - 9.217
+     - 9.194
      - 0.000
    * - 85
-     - 8.852
+     - 8.830
      - 0.000
-     - 8.752
+     - 8.942
      - 0.000
-     - 8.912
+     - 8.891
      - 0.000
 
 The model's mean output at each corner's code is compared with the transistors' below. The
@@ -211,54 +211,54 @@ difference is the model's current over the transistors' less one.
      - ff_hot: model (uA)
      - ff_hot: difference (%)
    * - -20
-     - 10.989
-     - 10.989
-     - +0.0002
-     - 10.800
-     - 10.800
+     - 10.940
+     - 10.940
      - 0.0000
-     - 11.009
-     - 11.008
-     - -0.0008
+     - 11.028
+     - 11.028
+     - +0.0004
+     - 10.962
+     - 10.962
+     - -0.0007
    * - -5
-     - 10.688
-     - 10.688
-     - -0.0005
-     - 10.514
-     - 10.515
+     - 10.644
+     - 10.643
+     - -0.0009
+     - 10.737
+     - 10.737
      - +0.0003
-     - 10.715
-     - 10.715
-     - -0.0004
-   * - 27
-     - 10.042
-     - 10.042
+     - 10.673
+     - 10.673
      - -0.0002
-     - 9.898
-     - 9.898
-     - -0.0001
-     - 10.083
-     - 10.083
-     - -0.0005
+   * - 27
+     - 10.006
+     - 10.006
+     - -0.0007
+     - 10.109
+     - 10.109
+     - -0.0003
+     - 10.049
+     - 10.049
+     - -0.0010
    * - 55
-     - 9.470
-     - 9.470
-     - +0.0001
-     - 9.349
-     - 9.349
-     - +0.0003
-     - 9.521
-     - 9.521
+     - 9.442
+     - 9.442
+     - 0.0000
+     - 9.550
+     - 9.550
+     - +0.0002
+     - 9.494
+     - 9.494
      - +0.0001
    * - 85
-     - 8.852
-     - 8.852
-     - +0.0029
-     - 8.752
-     - 8.752
-     - +0.0010
-     - 8.912
-     - 8.912
+     - 8.830
+     - 8.830
+     - +0.0031
+     - 8.942
+     - 8.942
+     - +0.0009
+     - 8.891
+     - 8.891
      - +0.0049
 
 The largest difference is +0.0049% at ff_hot, 85 C.

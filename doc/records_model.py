@@ -82,8 +82,8 @@ def runs_section(records, failed, transistors, model_command, mismatch_command, 
     text = title("1 Runs", "=") + "\n"
     text += paragraph("The records come from the error model of the design notes, whose parameters are taken "
                       "from block simulations at each corner and temperature, and from one transistor-level "
-                      "mismatch run for comparison. The core and start-up are simulated as extracted from their "
-                      "layout, the trim DAC and distribution from their schematics. The runs are listed below.")
+                      "mismatch run for comparison. All four leaf blocks are simulated as extracted from their "
+                      "layout. The runs are listed below.")
     rows = [[f"``{model_command}``", ", ".join(dates) or "none", commit,
              f"{len(records)} of {len(records) + len(failed)} corners"]]
     if transistors:
@@ -173,8 +173,8 @@ def mismatch_section(records, transistors):
         f"Each corner draws {first['samples']} samples with seed {first['seed']}, at {TRIM_TEMP} C, where the "
         "trim code is chosen, and at its own temperature where that differs. Each matched device gets a threshold "
         "shift of Pelgrom sigma, the kit's constant over the root of its gate area, and a series stack counts "
-        "its whole area. The core is taken at its drawn sizes, the trim DAC and distribution at their schematic "
-        "sizes, all read from the cell netlists. The shifts reach the outputs through the model: M1's through "
+        "its whole area. Every block is taken at its drawn sizes, which equal the schematic's, "
+        "read from the cell netlists. The shifts reach the outputs through the model: M1's through "
         "the loop factor, the core's pfet pair through M1, the unit leg into D through the gate line, each trim "
         "leg by its share of ITRIM, and each output device against the reference device. The gm/I of each "
         "mirror device comes from block runs at the corner and temperature with the gate line moved by 2 mV or "

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------
-# bias_layout.py   drawn bias core, start-up and trim DAC
+# bias_layout.py   drawn leaf blocks of the macro
 # ---------------------------------------------------------------
 import sys
 from pathlib import Path

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------
-# layout_plot.py   picture of the drawn core and start-up
+# layout_plot.py   picture of the four drawn blocks
 # ---------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -18,7 +18,7 @@ STYLE = [
 ]
 
 
-def picture(gds, png, width=800):
+def picture(gds, png, width=1000):
     layout = db.Layout()
     cells = sorted(Path(gds).glob("bias_*.gds"))
     if not cells:

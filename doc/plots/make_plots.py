@@ -690,7 +690,7 @@ if __name__ == "__main__":
     if args.plots == "drift":
         sys.exit(drift_record())
 
-    label = "signoff run signoff/dapple_bias.toml, drawn core and start-up"
+    label = "signoff run signoff/dapple_bias.toml, four drawn blocks"
     if args.note:
         label += ", " + args.note
     trim_transfer(label)

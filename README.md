@@ -24,83 +24,89 @@ identical pair in beside each output pair.
           PD
 ```
 
-The whole macro is transistor-level SPICE on the kit. The core and its
-start-up are also drawn, by a klayout.db script in layout/ (`make layout`
-writes build/gds/), and every bench simulates their netlist as Magic
-extracts it from that layout. The trim DAC and the distribution are
-simulated from their schematics. A Python error model in model/ takes its
-parameters from block simulations at each corner and is held against the
-transistors. The datasheet is doc/datasheet.rst, the review of the plan
-doc/design_review.rst, the failures met on the way doc/design_notes.rst, the
-error budget doc/budget.rst, and the records too long for CI doc/records.rst
-and doc/records_model.rst.
+The whole macro is transistor-level SPICE on the kit. Its four leaf blocks
+(core, start-up, trim DAC and distribution) are also drawn, by one
+klayout.db script in layout/ (`make layout` writes build/gds/), and every
+bench simulates their netlists as Magic extracts them from that layout. The
+top cell that places the four blocks is not drawn yet. A Python error model
+in model/ takes its parameters from block simulations at each corner and is
+held against the transistors. The datasheet is doc/datasheet.rst, the
+review of the plan doc/design_review.rst, the failures met on the way
+doc/design_notes.rst, the error budget doc/budget.rst, and the records too
+long for CI doc/records.rst and doc/records_model.rst.
 
 ## Results
 
 The table gives each row of the specification, and the project's own rows,
 at the typical corner and at its worst over the five corners (tt, ss_cold,
-ff_hot, ss_cold_rlow and ff_hot_rhigh). Every transistor figure simulates
-the core and start-up as extracted from their layout and the trim DAC and
-distribution from their schematics, with estimated wire loads. The model
-rows judge the error model, whose parameters come from block runs on the
-same netlists. The rows of the specification hold PD and RANGE low. The
-figures come from `signoff run signoff/dapple_bias.toml -j 6` and `signoff
-run signoff/bias_core.toml -j 3` of 2026-12-25 on commit 064e56b, which
-both ended SIGNOFF PASS. `bash .ci/run` on a clean clone of commit 525bb21,
-whose cells and benches give the same figures, passed in 7 min 53 s on
-8 cores with both configurations at SIGNOFF PASS.
+ff_hot, ss_cold_rlow and ff_hot_rhigh). The rows of the specification hold
+PD and RANGE low. The last column names the netlist that each figure
+simulates. "Extracted" means all four leaf blocks as Magic extracts them
+from their layout, with their wiring capacitance. The model rows judge the
+error model, whose parameters come from block runs on the same extracted
+netlists. The three rows of one drawn block come from that block's own
+configuration, which simulates the block as extracted and the other blocks
+from their schematics. The figures come from `make signoff JOBS=6` of
+2026-12-25 on commit d3ce199, in which all four configurations ended
+SIGNOFF PASS.
 
-| Row | Limit | Typical | Worst | Where |
-|---|---|---|---|---|
-| iout_trimmed | 9.5 to 10.5 uA | 10.04 | 10.17 | ss_cold_rlow |
-| supply_change | at most 2 % | 0.013 | 0.017 | ff_hot, code 8 |
-| supply_sensitivity | at most 10 %/V | 3.30 | 4.89 | ff_hot_rhigh, code 15 |
-| startup | at most 10 us | 4.47 | 5.62 | ff_hot_rhigh, 1 us ramp, 85 C |
-| noise | at most 10 pA/rtHz | 4.28 | 4.83 | ss_cold_rlow |
-| mismatch | sigma at most 1.5 % | 0.37 | 0.37 | tt, 30 samples |
-| quiescent | at most 60 uA | 39.7 | 39.7 | tt, code 15 |
-| function_typical | 9.5 to 10.5 uA | 10.04 | 10.04 | tt |
-| function_corners | 7.85 to 13.8 uA | 10.04 | 8.37 | ff_hot_rhigh |
-| compliance | at most 2 % | 0.048 | 0.118 | ff_hot |
-| core_stability | at least 45 deg | 74.7 | 68.6 | ff_hot, follower loop |
-| model_agreement (model) | at most 2 % | 0.033 | 0.106 | ff_hot |
-| core_startup (drawn core alone) | at most 10 us | 4.47 | 5.62 | ff_hot_rhigh, 1 us ramp, 85 C |
-| supply_headroom (own row) | at most 1.52 V | 1.36 | 1.50 | ss_cold_rlow |
-| model_trimmed (own row, model) | 9.5 to 10.5 uA | 10.04 | 10.17 | ss_cold_rlow |
-| pd_supply (own row) | at most 20 nA | 0.26 | 0.80 | ss_cold_rlow, code 15, RANGE high |
-| pd_output (own row) | at most 1 nA | 0.14 | 0.14 | tt |
-| pd_wake (own row) | at most 10 us | 5.52 | 7.11 | ss_cold, 85 C, RANGE low |
-| range_ratio (own row) | 1.96 to 2.04 | 2.000 | 2.000 | every corner |
-| range_compliance (own row) | at most 2 % | 0.048 | 0.118 | ff_hot |
-| range_mismatch (own row) | sigma at most 1.5 % | 0.24 | 0.24 | tt, 30 samples |
-| range_function_typical (own row) | 19 to 21 uA | 20.09 | 20.09 | tt |
-| range_function_corners (own row) | 15.7 to 27.6 uA | 20.09 | 16.75 | ff_hot_rhigh |
-| range_startup (own row) | at most 10 us | 4.13 | 5.31 | ff_hot_rhigh, 1 us ramp, 85 C |
-| vco_pushing (stretch) | at most 0.5 | 0.010 | 0.059 | ss_cold_rlow |
+| Row | Limit | Typical | Worst | Where | Netlist |
+|---|---|---|---|---|---|
+| iout_trimmed | 9.5 to 10.5 uA | 10.01 | 9.88 | ff_hot_rhigh | extracted |
+| supply_change | at most 2 % | 0.011 | 0.016 | ff_hot, code 8 | extracted |
+| supply_sensitivity | at most 10 %/V | 3.82 | 5.12 | ff_hot_rhigh, code 15 | extracted |
+| startup | at most 10 us | 4.81 | 6.01 | ff_hot_rhigh, 1 us ramp, 85 C | extracted |
+| noise | at most 10 pA/rtHz | 4.13 | 4.68 | ss_cold_rlow | extracted |
+| mismatch | sigma at most 1.5 % | 0.40 | 0.40 | tt, 30 samples | extracted |
+| quiescent | at most 60 uA | 39.6 | 39.6 | tt, code 15 | extracted |
+| function_typical | 9.5 to 10.5 uA | 10.01 | 10.01 | tt | extracted |
+| function_corners | 7.85 to 13.8 uA | 10.01 | 8.37 | ff_hot_rhigh | extracted |
+| compliance | at most 2 % | 0.048 | 0.117 | ff_hot | extracted |
+| core_stability | at least 45 deg | 74.0 | 65.6 | ff_hot, follower loop | extracted |
+| model_agreement (model) | at most 2 % | 0.031 | 0.105 | ff_hot | model and extracted |
+| core_startup (drawn core) | at most 10 us | 4.68 | 5.83 | ff_hot_rhigh, 1 us ramp, 85 C | extracted core and start-up |
+| trim_iout (drawn trim DAC) | 9.5 to 10.5 uA | 10.01 | 9.91 | ff_hot_rhigh | extracted trim DAC |
+| distribution_mismatch (drawn distribution) | sigma at most 1.5 % | 0.38 | 0.38 | tt, 30 samples | extracted distribution |
+| supply_headroom (own row) | at most 1.52 V | 1.36 | 1.50 | ss_cold_rlow, code 15 | extracted |
+| model_trimmed (own row, model) | 9.5 to 10.5 uA | 10.01 | 9.88 | ff_hot_rhigh | model on extracted block runs |
+| pd_supply (own row) | at most 20 nA | 0.72 | 1.12 | ff_hot, code 15, RANGE high | extracted |
+| pd_output (own row) | at most 1 nA | 0.16 | 0.17 | ff_hot_rhigh | extracted |
+| pd_wake (own row) | at most 10 us | 6.09 | 7.58 | ss_cold, 85 C, RANGE low | extracted |
+| range_ratio (own row) | 1.96 to 2.04 | 2.000 | 2.000 | every corner | extracted |
+| range_compliance (own row) | at most 2 % | 0.048 | 0.117 | ff_hot | extracted |
+| range_mismatch (own row) | sigma at most 1.5 % | 0.26 | 0.26 | tt, 30 samples | extracted |
+| range_function_typical (own row) | 19 to 21 uA | 20.02 | 20.02 | tt | extracted |
+| range_function_corners (own row) | 15.7 to 27.6 uA | 20.02 | 16.74 | ff_hot_rhigh | extracted |
+| range_startup (own row) | at most 10 us | 4.57 | 5.74 | ff_hot_rhigh, 1 us ramp, 85 C | extracted |
+| vco_pushing (stretch) | at most 0.5 | 0.010 | 0.059 | ss_cold_rlow | extracted |
 
 Nothing of the specification that is built stands in signoff/pending. The
-list holds the blocks not drawn yet: the trim DAC, the distribution and the
-top cell with its own row and fault. core_startup belongs to
-signoff/bias_core.toml, which simulates only the extracted core and start-up.
+list holds the top cell, with its own row and fault, which is not drawn
+yet.
 
 ## Sign-off
 
 `signoff` is the project's sign-off command, and this project needs it.
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item stands in signoff/pending, and SIGNOFF FAIL that an
-item failed. The two configurations are run by these two commands:
+item failed. The four configurations are run by these commands:
 
 ```
 signoff run signoff/bias_core.toml -j 8
+signoff run signoff/bias_trim.toml -j 8
+signoff run signoff/bias_distribution.toml -j 8
 signoff run signoff/dapple_bias.toml -j 8
 ```
 
-The first checks the drawn core and start-up (DRC in KLayout and Magic, LVS,
-the start-up row on their extraction and the layout fault). The second
-judges every row of the specification on the macro, the power-down and
-second-range rows, the model rows and three planted faults (an output
-mirror, the trim DAC's fixed leg, and the start-up's pull-up cut gated by
-VSS). Both need the layout first (`make layout`).
+The first three check one drawn block each: DRC in KLayout and Magic, LVS,
+the block's own row on its extraction inside the macro, and a planted
+layout fault (a core mirror finger on the other leg, an output's bottom
+gates on the reference's gate bar). bias_core.toml holds the start-up too.
+The last judges every row of the specification on the macro with all four
+blocks extracted, the power-down and second-range rows, the model rows and
+three planted faults (an output mirror, the trim DAC's fixed leg, and the
+start-up's pull-up cut gated by VSS), each patched into both the schematic
+and the layout. All four need the layout first (`make layout`).
 
 ## Use
 
@@ -120,9 +126,8 @@ The benches run one after another, each with JOBS parallel simulations
 8-core machine with JOBS=8 the whole run took 7 min 30 s on commit
 d979238, most of it in the 1 ms start-up ramps.
 
-Run the tests, draw the layout and run both sign-off configurations
-(signoff/bias_core.toml for the drawn core and start-up, then
-signoff/dapple_bias.toml for the macro), as CI does:
+Run the tests, draw the layout and run the four sign-off configurations,
+as CI does:
 
 ```
 make test
