@@ -469,7 +469,7 @@ sign-off.
 The core follows the threshold of M1, so the output current falls as the
 temperature rises. The table gives the mean output current at the code that
 the trim search chooses at 27 C, from -20 to 85 C at three corners, for the
-transistors (extracted core) and for the error model, whose parameters come
+transistors (four extracted blocks) and for the error model, whose parameters come
 from block runs at each temperature. The drift is the current at 85 C less
 that at -20 C, over the current at 27 C.
 
@@ -486,25 +486,25 @@ that at -20 C, over the current at 27 C.
      - Drift, model
    * - tt, 1.8 V
      - 8
-     - 10.99
-     - 10.04
-     - 8.85
-     - -21.3 % (-2027 ppm/C)
-     - -21.3 %
+     - 10.94
+     - 10.01
+     - 8.83
+     - -21.1 % (-2008 ppm/C)
+     - -21.1 %
    * - ss_cold, 1.62 V
-     - 11
-     - 10.80
-     - 9.90
-     - 8.75
-     - -20.7 % (-1971 ppm/C)
-     - -20.7 %
+     - 12
+     - 11.03
+     - 10.11
+     - 8.94
+     - -20.6 % (-1965 ppm/C)
+     - -20.6 %
    * - ff_hot, 1.98 V
      - 4
-     - 11.01
-     - 10.08
-     - 8.91
-     - -20.8 % (-1981 ppm/C)
-     - -20.8 %
+     - 10.96
+     - 10.05
+     - 8.89
+     - -20.6 % (-1964 ppm/C)
+     - -20.6 %
 
 The model stays within 0.005% of the transistors at every corner and
 temperature. A VCO biased by the macro must therefore cover about 21% of
@@ -513,7 +513,7 @@ temperature. The curves are plotted below.
 
 .. image:: plots/drift.png
 
-These figures come from ``make drift`` of 2026-12-25 on commit 201f4f3
+These figures come from ``make drift`` of 2026-12-25 on commit 142d568
 (``signoff sim benches/drift.toml drift drift_model --corner
 tt,ss_cold,ff_hot -j 2``), with PD and RANGE low, recorded in the dapple-bias
 records, section 2.
@@ -925,7 +925,7 @@ block's extraction. They are listed below.
      - the fixed leg with two of its three parallel units, in the schematic
        and the layout, so about 52%
      - model_trimmed, 8.13 uA at ff_hot_rhigh, while model_agreement stays
-       at 0.037% there
+       at 0.039% there
    * - pull-up cut on VSS
      - the start-up's series cut pfet gated by VSS instead of PD, in the
        schematic and the layout, so the pull-up fights the N pull-down in
@@ -941,8 +941,8 @@ block's extraction. They are listed below.
 
 The caught figures come from the faults check of the runs named in section
 9. The fixed-leg fault's model_agreement comes from ``signoff sim
-signoff/dapple_bias.toml model --corner ff_hot_rhigh`` on a copy of the
-project with the patch applied and the layout rebuilt, and shows why the
+signoff/dapple_bias.toml model --corner ff_hot_rhigh`` on a copy of commit
+142d568 with the patch applied and the layout rebuilt, and shows why the
 model's own trimmed current is judged as a row.
 
 9 Revision
@@ -956,4 +956,7 @@ which ran ``signoff run`` on signoff/bias_core.toml, signoff/bias_trim.toml,
 signoff/bias_distribution.toml and signoff/dapple_bias.toml, and all four
 ended SIGNOFF PASS. Sections 4.1 to 4.4, 5.1 and 6.2, the noise with RANGE
 high in section 5, and the fixed-leg fault's model_agreement in section 8
-name their own runs.
+name their own runs. The runs of sections 4.1, 4.2, 5.1 and 6.2 and of the
+noise with RANGE high were made before the trim DAC and the distribution
+were drawn, with those two blocks simulated from their schematics, and were
+not repeated for this revision.

@@ -19,9 +19,8 @@ records, and the signed error budget in the dapple-bias error budget.
 2.1 Method
 ----------
 
-The macro is simulated as in the sign-off, with the core and start-up
-extracted from their drawn layout and the trim DAC and distribution from
-their schematic. Each output is held at 0.9 V, PD and RANGE are held low,
+The macro is simulated as in the sign-off, with all four leaf blocks
+extracted from their drawn layout. Each output is held at 0.9 V, PD and RANGE are held low,
 and the supply comes through the benches' usual source impedance. Three
 corners are run: tt, ss_cold and ff_hot, each with its own process, supply
 and passives.
@@ -56,8 +55,8 @@ writes section 2.2 and its plot from the run's tables.
 
 .. drift record begins, written by doc/plots/make_plots.py drift
 
-These figures come from ``signoff sim benches/drift.toml drift drift_model --corner tt,ss_cold,ff_hot -j 2 --out build/drift`` of 2026-12-25 on commit d3ce199 with local changes,
-with the core and start-up simulated from their drawn layout. The chosen code and the drift
+These figures come from ``signoff sim benches/drift.toml drift drift_model --corner tt,ss_cold,ff_hot -j 2 --out build/drift`` of 2026-12-25 on commit 142d568 with local changes,
+with all four leaf blocks simulated from their drawn layout. The chosen code and the drift
 at each corner, of the transistors and of the model, are given below.
 
 .. list-table::
@@ -319,8 +318,9 @@ settling are held against the 10 us of the pd_wake and start-up rows. The
 other figures carry no limit.
 
 The run is started by ``make modes``, which writes section 3.2 and its plot.
-It simulates the core and start-up from their drawn layout, and with
-``MODES_NETLIST=schematic`` every block from its schematic netlist.
+It simulates every leaf block from its drawn layout, and with
+``MODES_NETLIST=schematic`` every block from its schematic netlist. The
+results below were made when only the core and start-up were drawn.
 
 3.2 Results
 -----------

@@ -90,7 +90,7 @@ def psrr_sweep(note):
             worst = np.max([rows[f"sensitivity{k}"] for k in range(4)], axis=0)
             curves[corner, code] = (rows["frequency"], worst)
     made = datetime.date.fromtimestamp((SWEEP_RUN / "tt_code_8" / "psrr_sweep.dat").stat().st_mtime)
-    source = f"signoff sim benches/datasheet.toml psrr_sweep -j 2 of {made}, drawn core and start-up"
+    source = f"signoff sim benches/datasheet.toml psrr_sweep -j 2 of {made}, four drawn blocks"
     if note:
         source += ", " + note
     worst_corner = max(CORNERS, key=lambda corner: max(curves[corner, code][1].max() for code in (8, 15)))
@@ -272,7 +272,7 @@ def drift_text(sweeps, made):
     measured = [sweep for sweep in sweeps if not sweep.failure]
     lines = [
         f"These figures come from ``{DRIFT_COMMAND}`` of {made} on {commit_words()},",
-        "with the core and start-up simulated from their drawn layout. The chosen code and the drift",
+        "with all four leaf blocks simulated from their drawn layout. The chosen code and the drift",
         "at each corner, of the transistors and of the model, are given below.",
         "",
     ]
@@ -363,7 +363,7 @@ def drift_record():
     body = begin + "\n" + "\n".join(drift_text(sweeps, made)) + "\n\n" + end
     RECORDS.write_text(re.sub(pattern, lambda _: body, text, flags=re.DOTALL))
 
-    drift_plot(sweeps, f"{DRIFT_COMMAND} of {made} on {commit_words()}, drawn core and start-up")
+    drift_plot(sweeps, f"{DRIFT_COMMAND} of {made} on {commit_words()}, four drawn blocks")
     for sweep in sweeps:
         if sweep.failure:
             print(f"{sweep.corner}: failed: {sweep.failure}")
@@ -550,12 +550,11 @@ def modes_text(command, made, netlist):
     commit = commit_words("range_step.png")
     if netlist == "schematic":
         lines = paragraph(f"These figures come from ``{command}`` of {made} on {commit}.",
-                          "They come from the schematic netlist of every block, the core and start-up included,"
-                          " and not from the drawn layout. A run of ``make modes`` replaces them with figures on"
-                          " the drawn core and start-up.")
+                          "They come from the schematic netlist of every block and not from the drawn layout."
+                          " A run of ``make modes`` replaces them with figures on the four drawn blocks.")
     else:
-        lines = paragraph(f"These figures come from ``{command}`` of {made} on {commit}, with the core and"
-                          " start-up simulated from their drawn layout.")
+        lines = paragraph(f"These figures come from ``{command}`` of {made} on {commit}, with all four"
+                          " leaf blocks simulated from their drawn layout.")
 
     wakes, spread = wake_summary(held, toggle)
     over = [(value, place) for value, place in wakes if value > WAKE_LIMIT_US]
