@@ -445,15 +445,6 @@ MIRROR    = [["VDD", "AD", "VDD", "AY", "VDD", "AD", "VDD"],     # lower row, D 
 CASCODE   = [["VDD", "AY", "Y", "AY"], ["AD", "D", "AD", "D", "AD"], ["AY", "Y", "AY", "VDD"]]
 
 
-def row(sheet, x, y, kind, length, islands, rail):
-    """Dummy, islands, dummy, left to right."""
-    devices = [dummy(sheet, x, y, kind, FINGER, length, rail)]
-    for nets in islands:
-        devices.append(Mos(sheet, devices[-1].right + ISLAND_GAP, y, kind, FINGER, length, nets))
-    devices.append(dummy(sheet, devices[-1].right + ISLAND_GAP, y, kind, FINGER, length, rail))
-    return devices
-
-
 def matched_row(sheet, x, y, kind, length, islands, gate, rail):
     """Islands left to right on one gate net. The first and last fingers of
     the row are dummies, their gates tied to the rail strips at the ends."""
