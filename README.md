@@ -133,7 +133,10 @@ as CI does:
 make test
 ```
 
-`bash .ci/run` installs what it needs and then runs `make test`. The records
+`bash .ci/run` installs what it needs and then runs `make test`. On a clean
+clone of commit f7ce253, whose cells and benches are those of the final
+figures, it passed in 10 min 24 s on 8 cores with all four configurations at
+SIGNOFF PASS. The records
 too long for CI are make targets whose results are kept in doc/: `make
 budget` (the signed error budget), `make drift` (output current from -20 to
 85 C, transistors and model), `make records` (the model's trim linearity and
