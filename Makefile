@@ -29,7 +29,7 @@ pytest:
 
 # drawn blocks, never committed
 layout:
-	$(KLAYOUT_PYTHON) layout/bias_layout.py build/gds
+	$(KLAYOUT_PYTHON) layout/build.py build/gds
 
 # every configuration run whole, whatever the verdict of the ones before
 CONFIGS := signoff/bias_core.toml signoff/bias_trim.toml signoff/bias_distribution.toml $(CONFIG)
