@@ -1,7 +1,14 @@
 # ---------------------------------------------------------------
 # bias_startup.py   drawn start-up
 # ---------------------------------------------------------------
-from parts import ISLAND_GAP, STRIP, Mos, Sheet, Spines, mim, tap_ring, tracks_below
+from bias_core import ReachSpines
+from parts import ISLAND_GAP, STRIP, Mos, Sheet, mim, tap_ring, tracks_below
+
+# The MIM sits above and right of the devices. With the cell placed at
+# (1.0, 42.0) in bias_core, the devices lie in the window under CY and the
+# MIM beside CD's lower corner, clear of both plates.
+MIM_X = 61.5
+MIM_Y = 31.7
 
 
 def draw(layout):
@@ -41,8 +48,8 @@ def draw(layout):
     sheet.box("nwell", ring_p[0] - 0.45, ring_p[1] - 0.45, ring_p[2] + 0.45, ring_p[3] + 0.45)
 
     # wiring
-    spines = Spines(sheet, ["SENSE", "KICK", "DRAIN", "SEED", "VSS", "N", "VDD", "PD", "PDB"],
-                    max(seed.right, cut.right) + 3.0)
+    spines = ReachSpines(sheet, ["SENSE", "KICK", "DRAIN", "SEED", "VSS", "N", "VDD", "PD", "PDB"],
+                         max(seed.right, cut.right) + 3.0)
     spines.strap([release, kick, seed], low)
     spines.gate([release], "SENSE")
     spines.gate([kick, seed], "N")
@@ -56,8 +63,8 @@ def draw(layout):
     spines.tie("VDD", ring_p[0], high["VDD"])
 
     # fast-ramp lift on N
-    cap = (spines.right + 4.0, ring_n[1], 10.0, 10.0)
+    cap = (MIM_X, MIM_Y, 10.0, 10.0)
     mim(sheet, *cap)
-    spines.plates(cap, "N", "VDD")
+    spines.plates(cap, "N", "VDD", reach=1.6)
     spines.finish(["VDD", "VSS", "KICK", "SENSE", "SEED", "DRAIN", "PD", "PDB"])
     return sheet
