@@ -7,7 +7,7 @@ from parts import ISLAND_GAP, STRIP, Mos, Sheet, mim, tap_ring, tracks_below
 # The MIM sits above and right of the devices. With the cell placed at
 # (1.0, 42.0) in bias_core, the devices lie in the window under CY and the
 # MIM beside CD's lower corner, clear of both plates.
-MIM_X = 61.5
+MIM_X = 61.7
 MIM_Y = 31.7
 
 
