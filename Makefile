@@ -9,7 +9,7 @@ JOBS    ?= $(shell nproc)
 BENCHES := trim supply psrr startup noise mismatch quiescent vco compliance loop model pushing \
             powerdown wake range range_mismatch range_vco
 
-.PHONY: setup typical test pytest signoff layout plots lock crossings margins datasheet-runs drift budget records antenna modes clean
+.PHONY: setup typical test pytest signoff layout centroids plots lock crossings margins datasheet-runs drift budget records antenna modes clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -30,6 +30,10 @@ pytest:
 # drawn blocks, never committed
 layout:
 	$(KLAYOUT_PYTHON) layout/build.py build/gds
+
+# centroid of every matched leg and the trim's gradient errors, for the datasheet
+centroids: layout
+	$(KLAYOUT_PYTHON) -m measure.centroids build/gds
 
 # every configuration run whole, whatever the verdict of the ones before
 CONFIGS := signoff/bias_core.toml signoff/bias_trim.toml signoff/bias_distribution.toml $(CONFIG)
