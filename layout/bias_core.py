@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------
 # bias_core.py   drawn threshold-referenced core
 # ---------------------------------------------------------------
-from parts import (ISLAND_GAP, SD, Mos, Sheet, Spines, band_base, bridge, drop, mim, resistor_group, tap_ring,
+from parts import (ISLAND_GAP, SD, Mos, Sheet, Spines, band_base, bridge, mim, resistor_group, tap_ring,
                    tracks_below)
 
 FINGER    = 10.0     # every core MOS finger
@@ -24,43 +24,6 @@ PAIR      = ["X", "X", "D", "X", "D", "X", "X"]
 MIRROR    = [["VDD", "AD", "VDD", "AY", "VDD", "AD", "VDD"],     # lower row, D Y Y D
              ["VDD", "AY", "VDD", "AD", "VDD", "AY", "VDD"]]     # upper row, Y D D Y
 CASCODE   = [["VDD", "AY", "Y", "AY"], ["AD", "D", "AD", "D", "AD"], ["AY", "Y", "AY", "VDD"]]
-
-
-class ReachSpines(Spines):
-    """Spines that end at their own lowest and highest runs, so that X and Y
-    stay under CY's plate, gate drops with two cuts on supply nets, and
-    plates whose tabs can be held above a height."""
-
-    def finish(self, ports, margin=1.0):
-        for net, x in self.x.items():
-            bottom, top = self.bottom[net] - margin, self.top[net] + margin
-            self.sheet.box("met1", x - 0.16, bottom, x + 0.16, top)
-            if net in ports:
-                self.sheet.label("met1", x - 0.16, bottom, x + 0.16, bottom + 0.6, net)
-
-    def gate(self, devices, net):
-        first, last = devices[0], devices[-1]
-        y = first.gate_y
-        self.sheet.box("met1", first.x + SD, y - 0.145, last.right - SD, y + 0.145)
-        x = first.x + SD + (0.32 if net in self.paths else 0.16)
-        drop(self.sheet, x, y, count=self.cuts(net)[::-1])
-        self.run(net, x, y)
-
-    def plates(self, cap, bottom_net, top_net, low=0.0, reach=3.0):
-        """reach is the top plate's via stack from the bottom plate's edge,
-        at least 1.6 um, which keeps its met3 pad 1.2 um off the plate."""
-        x, y, width, length = cap
-        edge = x + width + 0.14
-        low, high = max(low, y + 2.0), y + length - 2.0
-        tab_y = self.free(*sorted((self.x[bottom_net], edge + 1.0)), low, high)
-        self.sheet.box("met3", edge - 0.1, tab_y - 0.5, edge + 1.3, tab_y + 0.5)
-        self.sheet.via(edge + 0.8, tab_y - 0.16, edge + 1.12, tab_y + 0.16, "met2", "met3", self.cuts(bottom_net)[::-1])
-        self.run(bottom_net, edge + 0.96, tab_y)
-        top_y = self.free(*sorted((self.x[top_net], edge + reach + 0.2)), tab_y + 1.7, high)
-        island = edge + reach
-        self.sheet.box("met4", x + width - 1.0, top_y - 0.5, island + 0.4, top_y + 0.5)
-        self.sheet.via(island - 0.2, top_y - 0.2, island + 0.2, top_y + 0.2, "met2", "met4", self.cuts(top_net)[::-1])
-        self.run(top_net, island, top_y)
 
 
 def matched_row(sheet, x, y, kind, length, islands, gate, rail):
@@ -237,7 +200,7 @@ def draw(layout):
 
     # wiring
     right = max(box[2] for _, box, _ in rings)
-    spines = ReachSpines(sheet, ["X", "Y", "VSS", "PD", "VPC", "VPB", "AY", "AD", "PDB", "VDD", "D", "DZ"],
+    spines = Spines(sheet, ["X", "Y", "VSS", "PD", "VPC", "VPB", "AY", "AD", "PDB", "VDD", "D", "DZ"],
                          right + 2.0)
     for items, tracks in points:
         if isinstance(items[0], Mos):
@@ -265,5 +228,5 @@ def draw(layout):
     mim(sheet, *cd)
     spines.plates(cy, "VSS", "Y")
     spines.plates(cd, "DZ", "D", low=cd[1] + 14.0)
-    spines.finish(["VDD", "VSS", "VPB", "VPC", "X", "Y", "D", "PD", "PDB"])
+    spines.finish(["VDD", "VSS", "VPB", "VPC", "X", "Y", "D", "PD", "PDB"], own_ends=True)
     return sheet

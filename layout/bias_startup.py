@@ -1,8 +1,7 @@
 # ---------------------------------------------------------------
 # bias_startup.py   drawn start-up
 # ---------------------------------------------------------------
-from bias_core import ReachSpines
-from parts import ISLAND_GAP, STRIP, Mos, Sheet, mim, tap_ring, tracks_below
+from parts import ISLAND_GAP, STRIP, Mos, Sheet, Spines, mim, tap_ring, tracks_below
 
 # The MIM sits above and right of the devices. With the cell placed at
 # (1.0, 42.0) in bias_core, the devices lie in the window under CY and the
@@ -48,7 +47,7 @@ def draw(layout):
     sheet.box("nwell", ring_p[0] - 0.45, ring_p[1] - 0.45, ring_p[2] + 0.45, ring_p[3] + 0.45)
 
     # wiring
-    spines = ReachSpines(sheet, ["SENSE", "KICK", "DRAIN", "SEED", "VSS", "N", "VDD", "PD", "PDB"],
+    spines = Spines(sheet, ["SENSE", "KICK", "DRAIN", "SEED", "VSS", "N", "VDD", "PD", "PDB"],
                          max(seed.right, cut.right) + 3.0)
     spines.strap([release, kick, seed], low)
     spines.gate([release], "SENSE")
@@ -66,5 +65,5 @@ def draw(layout):
     cap = (MIM_X, MIM_Y, 10.0, 10.0)
     mim(sheet, *cap)
     spines.plates(cap, "N", "VDD", reach=1.6)
-    spines.finish(["VDD", "VSS", "KICK", "SENSE", "SEED", "DRAIN", "PD", "PDB"])
+    spines.finish(["VDD", "VSS", "KICK", "SENSE", "SEED", "DRAIN", "PD", "PDB"], own_ends=True)
     return sheet

@@ -326,12 +326,13 @@ class Spines:
         self.hang([(x, d.y + 0.1, net) for d in devices for x, net in zip(d.strips, d.nets)], tracks)
 
     def gate(self, devices, net):
-        """Joins the gate bars of islands on one gate and runs them to the spine."""
+        """Joins the gate bars of islands on one gate and runs them to the
+        spine. A supply gate gets its two cuts side by side along the bar."""
         first, last = devices[0], devices[-1]
         y = first.gate_y
         self.sheet.box("met1", first.x + SD, y - 0.145, last.right - SD, y + 0.145)
-        x = first.x + SD + 0.16
-        drop(self.sheet, x, y)
+        x = first.x + SD + (0.32 if net in self.paths else 0.16)
+        drop(self.sheet, x, y, count=self.cuts(net)[::-1])
         self.run(net, x, y)
 
     def tie(self, net, x, y):
@@ -339,26 +340,32 @@ class Spines:
         self.sheet.via(x - 0.16, y - 0.16, x + 0.16, y + 0.16, "li", "met2", self.cuts(net))
         self.run(net, x, y)
 
-    def plates(self, cap, bottom_net, top_net):
-        """Bottom plate out through a met3 tab, top plate through a met4 tongue
-        to a met3 island at least 1.34 um from any capm."""
+    def plates(self, cap, bottom_net, top_net, low=0.0, reach=3.0):
+        """Bottom plate out through a met3 tab at or above low, top plate
+        through a met4 tongue to a met3 island reach from the bottom plate's
+        edge. A reach of at least 1.6 um keeps the island's met3 pad 1.2 um
+        off the plate."""
         x, y, width, length = cap
         edge = x + width + 0.14
-        low, high = y + 2.0, y + length - 2.0
-        tab_y = self.free(self.x[bottom_net], edge + 1.0, low, high)
+        low, high = max(low, y + 2.0), y + length - 2.0
+        tab_y = self.free(*sorted((self.x[bottom_net], edge + 1.0)), low, high)
         self.sheet.box("met3", edge - 0.1, tab_y - 0.5, edge + 1.3, tab_y + 0.5)
         self.sheet.via(edge + 0.8, tab_y - 0.16, edge + 1.12, tab_y + 0.16, "met2", "met3", self.cuts(bottom_net)[::-1])
         self.run(bottom_net, edge + 0.96, tab_y)
-        top_y = self.free(self.x[top_net], edge + 3.2, tab_y + 1.7, high)
-        island = edge + 3.0
+        top_y = self.free(*sorted((self.x[top_net], edge + reach + 0.2)), tab_y + 1.7, high)
+        island = edge + reach
         self.sheet.box("met4", x + width - 1.0, top_y - 0.5, island + 0.4, top_y + 0.5)
         self.sheet.via(island - 0.2, top_y - 0.2, island + 0.2, top_y + 0.2, "met2", "met4", self.cuts(top_net)[::-1])
         self.run(top_net, island, top_y)
 
-    def finish(self, ports, margin=1.0):
-        bottom = min(self.bottom.values()) - margin
-        top = max(self.top.values()) + margin
+    def finish(self, ports, margin=1.0, own_ends=False):
+        """Draws the spines, each over the whole channel or, with own_ends,
+        from its lowest to its highest run, and labels the ports."""
         for net, x in self.x.items():
+            if own_ends:
+                bottom, top = self.bottom[net] - margin, self.top[net] + margin
+            else:
+                bottom, top = min(self.bottom.values()) - margin, max(self.top.values()) + margin
             self.sheet.box("met1", x - 0.16, bottom, x + 0.16, top)
             if net in ports:
                 self.sheet.label("met1", x - 0.16, bottom, x + 0.16, bottom + 0.6, net)
