@@ -19,6 +19,7 @@ vout3     IOUT3  0   0.9
 
 .control
 set num_threads=1
+option reltol=1e-5
 save v(xdut.x) v(xdut.d) i(vout0) i(vout1) i(vout2) i(vout3)
 op
 print v(xdut.x)
