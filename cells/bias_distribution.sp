@@ -12,14 +12,14 @@ xref_bottom   MIDREF  ITRIM  VSS     VSS  sky130_fd_pr__nfet_01v8  w=20  l=8   n
 * The reference device keeps its own gate on ITRIM and only the output gates
 * sit behind R_f. Inside the diode loop the filter would act near gm/C_f
 * (about 1.2 MHz) instead of at 1/(R_f C_f).
-xr_filter     ITRIM   VNB    VSS          sky130_fd_pr__res_high_po    w=0.35    l=24.7    $ 25.5 kohm, tau 0.56 us with C_f and the eight bottom gates
-xc_filter     VNB     VSS                 sky130_fd_pr__cap_mim_m3_1   w=66.78   l=98.64   $ 13.2 pF over the whole array, the bottom gates bring VNB to about 22 pF
+xr_filter     ITRIM   VNB    VSS          sky130_fd_pr__res_high_po    w=0.35    l=22.6    $ 22.9 kohm, tau 0.56 us with C_f and the eight bottom gates
+xc_filter     VNB     VSS                 sky130_fd_pr__cap_mim_m3_1   w=80.12   l=97.14   $ 15.6 pF over the array and its outlets, the bottom gates bring VNB to about 24 pF
 
 * cascode gate bias
 * ICAS is the cascode gate line (VNC) itself. The diode leaves at least
 * 106 mV of drain margin on each bottom device (ff_hot_rhigh, code 15).
 xcas_diode    ICAS    ICAS   VSS     VSS  sky130_fd_pr__nfet_01v8  w=1.5  l=14.6  ad=0.435  as=0.435  pd=3.58  ps=3.58  $ about 1.0 V at 2.4 uA, one trim unit
-xc_cascode    ICAS    VSS                 sky130_fd_pr__cap_mim_m3_1   w=64.28   l=15.4    $ 2 pF, holds VNC against load steps
+xc_cascode    ICAS    VSS                 sky130_fd_pr__cap_mim_m3_1   w=66.26   l=14.95   $ 2 pF, holds VNC against load steps
 
 * power-down
 xpd_bottom    VNB     PD     VSS     VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ empties C_f in about 0.1 us

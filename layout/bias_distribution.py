@@ -13,27 +13,39 @@ SWITCH_L   = 0.5
 DIODE_W    = 1.5
 DIODE_L    = 14.6
 RF_WIDTH   = 0.35
-RF_LENGTH  = 24.7
+RF_LENGTH  = 22.6
 PIVOT      = 3        # the reference finger, counted from the left
-CC_LENGTH  = 15.4     # 2 pF over the width of the array
+CC_LENGTH  = 14.95    # 2 pF over the width of the array
+TRACK      = 0.8
 
-# Row A of each range, left to right. An island is its strip nets, its
-# gate nets, and the cascode over its left and right edge strip (drain and
-# gate, or a dummy). Row B is row A turned about the reference finger.
+# Row A of each range, left to right, one finger an island. An island is
+# its strip nets, its gate, its length and the cascode over its right strip
+# (drain and gate, or a dummy). Row B is row A turned about the reference
+# finger.
 FIRST = [
-    (["VSS", "VSS", "MID0"],    ["VSS", "VNB"],   "dummy",           ("IOUT0", "ICAS")),
-    (["MID1", "VSS", "MIDREF"], ["VNB", "ITRIM"], ("IOUT1", "ICAS"), ("ITRIM", "ICAS")),
-    (["MID2", "VSS", "MID3"],   ["VNB", "VNB"],   ("IOUT2", "ICAS"), ("IOUT3", "ICAS")),
-    (["VSS", "VSS"],            None,             None,              "dummy"),
+    (["VSS", "VSS"],    None,    BOTTOM_L, "dummy"),
+    (["VSS", "MID0"],   "VNB",   BOTTOM_L, ("IOUT0", "ICAS")),
+    (["VSS", "MID1"],   "VNB",   BOTTOM_L, ("IOUT1", "ICAS")),
+    (["VSS", "MIDREF"], "ITRIM", BOTTOM_L, ("ITRIM", "ICAS")),
+    (["VSS", "MID2"],   "VNB",   BOTTOM_L, ("IOUT2", "ICAS")),
+    (["VSS", "MID3"],   "VNB",   BOTTOM_L, ("IOUT3", "ICAS")),
+    (["VSS", "VSS"],    None,    BOTTOM_L, "dummy"),
 ]
 SECOND = [
-    (["VSS", "VSS", "MID0R"],   ["VSS", "VNB"],   "dummy",           ("IOUT0", "VC0")),
-    (["MID1R", "VSS", "VSS"],   ["VNB", "VSS"],   ("IOUT1", "VC1"),  "dummy"),
-    (["MID2R", "VSS", "MID3R"], ["VNB", "VNB"],   ("IOUT2", "VC2"),  ("IOUT3", "VC3")),
-    (["VSS", "VSS"],            None,             None,              "dummy"),
+    (["VSS", "VSS"],    None,    BOTTOM_L, "dummy"),
+    (["VSS", "MID0R"],  "VNB",   BOTTOM_L, ("IOUT0", "VC0")),
+    (["VSS", "MID1R"],  "VNB",   BOTTOM_L, ("IOUT1", "VC1")),
+    (["VSS", "VSS"],    None,    BOTTOM_L, "dummy"),
+    (["VSS", "MID2R"],  "VNB",   BOTTOM_L, ("IOUT2", "VC2")),
+    (["VSS", "MID3R"],  "VNB",   BOTTOM_L, ("IOUT3", "VC3")),
+    (["VSS", "VSS"],    None,    BOTTOM_L, "dummy"),
 ]
 OUTPUTS = ["IOUT0", "IOUT1", "IOUT2", "IOUT3"]
 SELECTS = ["VC0", "VC1", "VC2", "VC3"]
+SHIELDS = ["shield%d" % k for k in range(len(OUTPUTS) + 1)]
+
+# bottom row to cascode row, over the bars and the VNB line
+RISE = FINGER + GATE_GAP + GATE_BAR / 2 + 0.75 + 0.16 + 0.3
 
 
 def span(nets, length):
@@ -42,72 +54,83 @@ def span(nets, length):
 
 def rows(islands, x0):
     """Row A from x0, and row B turned about the centre of the reference
-    finger, each as its islands and their left edges."""
+    finger, each as its islands, their left edges and the strip that
+    carries the cascodes (last or first)."""
     lefts, centres, x = [], [], x0
-    for nets, *_ in islands:
+    for nets, _, length, _ in islands:
         lefts.append(x)
-        centres += [x + SD + BOTTOM_L / 2 + k * (SD + BOTTOM_L) for k in range(len(nets) - 1)]
-        x += span(nets, BOTTOM_L) + ISLAND_GAP
+        centres += [x + SD + length / 2 + k * (SD + length) for k in range(len(nets) - 1)]
+        x += span(nets, length) + ISLAND_GAP
     pivot = centres[PIVOT]
-    turned = [(nets[::-1], gates and gates[::-1], right, left) for nets, gates, left, right in reversed(islands)]
-    turned_lefts = [2 * pivot - x - span(nets, BOTTOM_L) for (nets, *_), x in zip(islands, lefts)][::-1]
-    return (islands, lefts), (turned, turned_lefts)
+    turned = [(nets[::-1], gate, length, cascode) for nets, gate, length, cascode in reversed(islands)]
+    turned_lefts = [2 * pivot - x - span(nets, length) for (nets, _, length, _), x in zip(islands, lefts)][::-1]
+    return (islands, lefts, -1), (turned, turned_lefts, 0)
 
 
-def band(sheet, spines, links, row, base, ring_x):
+def band(sheet, spines, outlets, links, row, base, ring_x):
     """Bottom devices with their cascodes above them, in a substrate ring from
-    base. Tracks run across the rows themselves, the MID nets to the links
-    on the left. Returns the ring's top."""
-    islands, lefts = row
+    base. The MID nets leave on tracks across the bottom row to the links on
+    the right, the outputs on tracks across the cascode row to the outlets
+    on the left, each between two VSS tracks. Returns the ring's top."""
+    islands, lefts, edge = row
     y_b = base + 0.8
     bottoms = []
-    for (nets, gates, _, _), x in zip(islands, lefts):
-        if gates:
-            bottoms.append(Mos(sheet, x, y_b, "n", FINGER, BOTTOM_L, nets, gates))
+    for (nets, gate, length, _), x in zip(islands, lefts):
+        if gate:
+            bottoms.append(Mos(sheet, x, y_b, "n", FINGER, length, nets, [gate]))
         else:
-            bottoms.append(dummy(sheet, x, y_b, "n", FINGER, BOTTOM_L, "VSS"))
+            bottoms.append(dummy(sheet, x, y_b, "n", FINGER, length, "VSS"))
     gate_y = bottoms[0].gate_y
-    spines.strap(bottoms, {"VSS": y_b + FINGER / 2})
+    y_vss = y_b + FINGER / 2
+    spines.strap(bottoms, {"VSS": y_vss})
+
+    # MID nets above the VSS strap in the order of their strips, MIDREF a
+    # lane apart from the outputs' own
+    strips = [(x, y_b + 0.1, net) for d in bottoms for x, net in zip(d.strips, d.nets) if net.startswith("MID")]
+    mids = [net for _, _, net in strips if net != "MIDREF"] + [None, "MIDREF"]
+    for group in links:
+        group.hang(strips, {net: y_vss + TRACK * (k + 1) for k, net in enumerate(mids) if net in group.x})
 
     # VNB joined above the bars
-    pads = [b.gate_lines["VNB"] for b in bottoms if "VNB" in b.gate_lines]
-    vnb = max(pads + [gate_y + 0.75])
     bars = [((first + last) / 2, gate_y, net) for b in bottoms for net, first, last in b.gate_runs]
-    spines.hang([bar for bar in bars if bar[2] == "VNB"], {"VNB": vnb})
-    top = max([b.bar_top for b in bottoms] + [vnb + 0.16])
+    spines.hang([bar for bar in bars if bar[2] == "VNB"], {"VNB": gate_y + 0.75})
 
     # cascodes over the edge strips, each joined to its strip by a met1 link
-    y_c = top + 0.3
+    y_c = y_b + RISE
     cascodes, gates = [], []
-    for bottom, (nets, _, left, right) in zip(bottoms, islands):
-        for spec, edge in ((left, 0), (right, -1)):
-            if spec is None:
-                continue
-            x = bottom.x if edge == 0 else bottom.right - span([0, 0], CASCODE_L)
-            if spec == "dummy":
-                dummy(sheet, x, y_c, "n", FINGER, CASCODE_L, "VSS")
-            else:
-                drain, gate = spec
-                pair = [nets[edge], drain] if edge == 0 else [drain, nets[edge]]
-                cascodes.append(Mos(sheet, x, y_c, "n", FINGER, CASCODE_L, pair))
-                gates.append(gate)
-            outer = bottom.strips[edge] - (0.3 if edge == 0 else 0.0)
-            sheet.box("met1", outer, y_b + FINGER - 0.3, outer + 0.3, y_c + 0.3)
+    for bottom, (nets, _, _, spec) in zip(bottoms, islands):
+        x = bottom.x if edge == 0 else bottom.right - span([0, 0], CASCODE_L)
+        if spec == "dummy":
+            dummy(sheet, x, y_c, "n", FINGER, CASCODE_L, "VSS")
+        else:
+            drain, gate = spec
+            pair = [nets[edge], drain] if edge == 0 else [drain, nets[edge]]
+            cascodes.append(Mos(sheet, x, y_c, "n", FINGER, CASCODE_L, pair))
+            gates.append(gate)
+        outer = bottom.strips[edge] - (0.3 if edge == 0 else 0.0)
+        sheet.box("met1", outer, y_b + FINGER - 0.3, outer + 0.3, y_c + 0.3)
 
-    # drains, MID nets, ITRIM and the range selects on tracks across the
-    # cascode row. A select comes down from its bar over the finger.
-    strips = [(x, y_c, net) for d in cascodes for x, net in zip(d.strips, d.nets)]
+    # tracks across the cascode row: the outputs between VSS tracks, then
+    # ITRIM or the range selects. A select comes down from its bar over the
+    # finger. Outputs and selects take their lanes in the order in which
+    # their cascodes stand, so that the two rows of a range balance them.
+    lanes = [y_c + 0.3 + TRACK * k for k in range(2 * len(OUTPUTS) + 1 + len(SELECTS))]
+    drains = [(x, y_c, net) for d in cascodes for x, net in zip(d.strips, d.nets)]
+    outputs = [p for p in drains if p[2] in OUTPUTS]
+    outlets.hang(outputs, {net: lanes[2 * k + 1] for k, (_, _, net) in enumerate(outputs)})
     selects = [((d.x + d.right) / 2, d.gate_y, net) for d, net in zip(cascodes, gates) if net in SELECTS]
-    names = [net for _, _, net in strips + selects]
-    order = [net for net in ["ITRIM"] + OUTPUTS + SELECTS + sorted(links.x) if net in names]
-    tracks = {net: y_c + 0.5 + 0.8 * k for k, net in enumerate(order)}
-    spines.hang([p for p in strips if p[2] in spines.x] + [bar for bar in bars if bar[2] == "ITRIM"] + selects, tracks)
-    links.hang([p for p in strips if p[2] in links.x], tracks)
+    rest = [p for p in drains if p[2] == "ITRIM"] + [bar for bar in bars if bar[2] == "ITRIM"] + selects
+    order = list(dict.fromkeys(net for _, _, net in rest))
+    spines.hang(rest, {net: lanes[2 * len(OUTPUTS) + 1 + k] for k, net in enumerate(order)})
+    for y in lanes[:2 * len(OUTPUTS) + 1:2]:
+        spines.run("VSS", ring_x[0], y)
+        for shield in SHIELDS:
+            outlets.run(shield, ring_x[0], y)
     if not selects:
         spines.gate(cascodes, "ICAS")
     ring = (ring_x[0], base, ring_x[1], cascodes[0].bar_top + 1.0)
     tap_ring(sheet, *ring, "p")
-    spines.tie("VSS", ring[2], y_b + FINGER / 2)
+    spines.tie("VSS", ring[2], y_vss)
     return ring[3]
 
 
@@ -166,31 +189,39 @@ def draw(layout):
     sheet = Sheet(layout, "bias_distribution")
     first_a, first_b = rows(FIRST, 8.0)
     second_a, second_b = rows(SECOND, 8.0)
-    ends = [(lefts[0], lefts[-1] + span(islands[-1][0], BOTTOM_L)) for islands, lefts in (first_a, first_b)]
+    stack = [second_b, first_b, first_a, second_a]
+    ends = [(lefts[0], lefts[-1] + span(islands[-1][0], islands[-1][2])) for islands, lefts, _ in stack]
     left = min(low for low, _ in ends) - 1.0
     right = max(high for _, high in ends) + 1.0
-    spines = Spines(sheet, ["VSS"] + OUTPUTS + ["ICAS"] + SELECTS + ["RANGEB", "RANGE", "PD", "VDD", "ITRIM", "VNB"],
-                    right + 2.0, pitch=0.6)
+
+    # outlets on the left, each output between VSS lines; the MID links of
+    # each range, C_f and the other nets' spines on the right
+    lines = [net for pair in zip(SHIELDS, OUTPUTS + [None]) for net in pair if net]
+    outlets = Spines(sheet, lines, left - 1.0 - 0.6 * (len(lines) - 1), pitch=0.6, paths=OUTPUTS + SHIELDS)
+    reference_link = Spines(sheet, ["MIDREF"], right + 1.0)
+    first_links = Spines(sheet, ["MID0", "MID1", "MID2", "MID3"], reference_link.right + 1.04, pitch=0.6)
+    second_links = Spines(sheet, ["MID0R", "MID1R", "MID2R", "MID3R"], first_links.right + 0.44, pitch=0.6)
+    cap_left, cap_right = outlets.x[lines[0]] - 1.0, second_links.right + 0.5
+    spines = Spines(sheet, ["VSS", "ICAS"] + SELECTS + ["RANGEB", "RANGE", "PD", "VDD", "ITRIM", "VNB"],
+                    cap_right + 2.0, pitch=0.6)
     base = switches(sheet, spines, left, 0.0) + 1.0
 
-    # output array, second range below the first, the MID nets of each
-    # range joined between its two rows on the left
+    # output array, the first range's two rows between the second range's
     bases = []
-    for pair, nets in (((second_b, second_a), ["MID0R", "MID1R", "MID2R", "MID3R"]),
-                       ((first_b, first_a), ["MID0", "MID1", "MID2", "MID3", "MIDREF"])):
-        links = Spines(sheet, nets, left - 1.5 - 0.6 * (len(nets) - 1), pitch=0.6)
-        for row in pair:
-            bases.append(base)
-            base = band(sheet, spines, links, row, base, (left, right))
-        links.finish([])
+    first = [reference_link, first_links]
+    for row, links in zip(stack, [[second_links], first, first, [second_links]]):
+        bases.append(base)
+        base = band(sheet, spines, outlets, links, row, base, (left, right))
+    for group in (reference_link, first_links, second_links, outlets):
+        group.finish(OUTPUTS)
 
-    # C_f over the whole array, its edges outside every band's ring, and
-    # the cascode-line capacitor over the switches
-    filter_cap = (left - 2.5, bases[0], right - left + 2.5, base - bases[0])
+    # C_f over the whole array, the links and the outlets, its edges outside
+    # every band's ring, and the cascode-line capacitor over the switches
+    filter_cap = (cap_left, bases[0], cap_right - cap_left, base - bases[0])
     cascode_cap = (left, 0.0, right - left, CC_LENGTH)
     mim(sheet, *filter_cap)
     mim(sheet, *cascode_cap)
     spines.plates(filter_cap, "VSS", "VNB")
     spines.plates(cascode_cap, "VSS", "ICAS")
-    spines.finish(["VDD", "VSS", "ITRIM", "ICAS", "PD", "RANGE"] + OUTPUTS)
+    spines.finish(["VDD", "VSS", "ITRIM", "ICAS", "PD", "RANGE"])
     return sheet
