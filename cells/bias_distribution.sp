@@ -12,8 +12,8 @@ xref_bottom   MIDREF  ITRIM  VSS     VSS  sky130_fd_pr__nfet_01v8  w=20  l=8   n
 * The reference device keeps its own gate on ITRIM and only the output gates
 * sit behind R_f. Inside the diode loop the filter would act near gm/C_f
 * (about 1.2 MHz) instead of at 1/(R_f C_f).
-xr_filter     ITRIM   VNB    VSS          sky130_fd_pr__res_high_po    w=0.35    l=22.6    $ 22.9 kohm, tau 0.56 us with C_f and the eight bottom gates
-xc_filter     VNB     VSS                 sky130_fd_pr__cap_mim_m3_1   w=80.12   l=97.14   $ 15.6 pF over the array and its outlets, the bottom gates bring VNB to about 24 pF
+xr_filter     ITRIM   VNB    VSS          sky130_fd_pr__res_high_po    w=0.35    l=24.7    $ 25.5 kohm, tau 0.56 us with C_f and the eight bottom gates
+xc_filter     VNB     VSS                 sky130_fd_pr__cap_mim_m3_1   w=67.26   l=97.14   $ 13.1 pF over the whole array, the bottom gates bring VNB to about 22 pF
 
 * cascode gate bias
 * ICAS is the cascode gate line (VNC) itself. The diode leaves at least

@@ -13,7 +13,7 @@ SWITCH_L   = 0.5
 DIODE_W    = 1.5
 DIODE_L    = 14.6
 RF_WIDTH   = 0.35
-RF_LENGTH  = 22.6
+RF_LENGTH  = 24.7
 PIVOT      = 3        # the reference finger, counted from the left
 CC_LENGTH  = 14.95    # 2 pF over the width of the array
 TRACK      = 0.8
@@ -215,13 +215,18 @@ def draw(layout):
     for group in (reference_link, first_links, second_links, outlets):
         group.finish(OUTPUTS)
 
-    # C_f over the whole array, the links and the outlets, its edges outside
-    # every band's ring, and the cascode-line capacitor over the switches
-    filter_cap = (cap_left, bases[0], cap_right - cap_left, base - bases[0])
+    # C_f over the whole array, its edges outside every band's ring, and the
+    # cascode-line capacitor over the switches. The plates of C_f go on
+    # over the outlets and the links without capm, so the bottom plate
+    # shields them while C_f keeps its value.
+    filter_cap = (left - 0.5, bases[0], right - left + 1.0, base - bases[0])
+    plates = (cap_left, bases[0], cap_right - cap_left, base - bases[0])
     cascode_cap = (left, 0.0, right - left, CC_LENGTH)
     mim(sheet, *filter_cap)
+    sheet.box("met3", plates[0] - 0.14, plates[1] - 0.14, cap_right + 0.14, base + 0.14)
+    sheet.box("met4", plates[0] + 0.2, plates[1] + 0.2, cap_right - 0.2, base - 0.2)
     mim(sheet, *cascode_cap)
-    spines.plates(filter_cap, "VSS", "VNB")
+    spines.plates(plates, "VSS", "VNB")
     spines.plates(cascode_cap, "VSS", "ICAS")
     spines.finish(["VDD", "VSS", "ITRIM", "ICAS", "PD", "RANGE"])
     return sheet
