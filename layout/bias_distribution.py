@@ -122,6 +122,8 @@ def band(sheet, spines, outlets, links, row, base, ring_x):
     rest = [p for p in drains if p[2] == "ITRIM"] + [bar for bar in bars if bar[2] == "ITRIM"] + selects
     order = list(dict.fromkeys(net for _, _, net in rest))
     spines.hang(rest, {net: lanes[2 * len(OUTPUTS) + 1 + k] for k, net in enumerate(order)})
+
+    # VSS tracks from the outlets' shield lines to the VSS spine
     for y in lanes[:2 * len(OUTPUTS) + 1:2]:
         spines.run("VSS", ring_x[0], y)
         for shield in SHIELDS:
@@ -194,15 +196,16 @@ def draw(layout):
     left = min(low for low, _ in ends) - 1.0
     right = max(high for _, high in ends) + 1.0
 
-    # outlets on the left, each output between VSS lines; the MID links of
-    # each range, C_f and the other nets' spines on the right
+    # outlets on the left, each output between VSS lines; the MID links and
+    # the other nets' spines on the right. PD, held low, keeps the range
+    # selects off RANGEB, which carries the supply ripple with RANGE low.
     lines = [net for pair in zip(SHIELDS, OUTPUTS + [None]) for net in pair if net]
     outlets = Spines(sheet, lines, left - 1.0 - 0.6 * (len(lines) - 1), pitch=0.6, paths=OUTPUTS + SHIELDS)
     reference_link = Spines(sheet, ["MIDREF"], right + 1.0)
     first_links = Spines(sheet, ["MID0", "MID1", "MID2", "MID3"], reference_link.right + 1.04, pitch=0.6)
     second_links = Spines(sheet, ["MID0R", "MID1R", "MID2R", "MID3R"], first_links.right + 0.44, pitch=0.6)
     cap_left, cap_right = outlets.x[lines[0]] - 1.0, second_links.right + 0.5
-    spines = Spines(sheet, ["VSS", "ICAS"] + SELECTS + ["RANGEB", "RANGE", "PD", "VDD", "ITRIM", "VNB"],
+    spines = Spines(sheet, ["VSS", "ICAS"] + SELECTS + ["PD", "RANGEB", "RANGE", "VDD", "ITRIM", "VNB"],
                     cap_right + 2.0, pitch=0.6)
     base = switches(sheet, spines, left, 0.0) + 1.0
 
