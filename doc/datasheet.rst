@@ -22,7 +22,7 @@ until I R equals the gate-source voltage of M1, a wide nfet_01v8 running a
 few kT/q above threshold, so I is close to Vth/R. A 4-bit trim DAC copies I
 from the core's cascoded pfet mirror, scaled by 0.76 + 0.03 code, into four
 wide-swing cascoded nfet mirrors. The output gate line is filtered by
-25.5 kohm, 13.2 pF and the gates of the output devices. A start-up circuit
+25.5 kohm, 13.1 pF and the gates of the output devices. A start-up circuit
 kicks the core out of its zero-current state and then releases, leaving
 picoamperes behind.
 
@@ -85,10 +85,10 @@ half of M1's current. D therefore sits about 0.55 V above VPB, which leaves
 M2 room to run at 1.62 V with the high pfet_01v8 threshold.
 
 The core has two feedback loops. The main loop (Y, M2, X, M1) is
-compensated by 9.8 pF on Y and crosses unity at 1.95 MHz at tt (1.11 to
-3.28 MHz over the corners). The follower loop (D, follower, VPB, the pfet
+compensated by 9.8 pF on Y and crosses unity at 1.92 MHz at tt (1.09 to
+3.27 MHz over the corners). The follower loop (D, follower, VPB, the pfet
 leg into D) is compensated by 7.2 pF from D to VDD in series with 7.4 kohm,
-and crosses unity at 2.63 MHz at tt (1.62 to 3.91 MHz). These crossovers
+and crosses unity at 2.40 MHz at tt (1.50 to 3.56 MHz). These crossovers
 come from the loop bench of the run named in section 9.
 
 3.2 Trim DAC
@@ -137,7 +137,7 @@ The reference branch is a wide-swing cascode diode: ITRIM enters the drain
 of a 20/1 cascode above a 20/8 bottom device whose gate is on ITRIM. The
 output bottom devices (20/8, 160 um2 each, for matching and flicker noise)
 take their gate line VNB from ITRIM through R_f = 25.5 kohm, with C_f =
-13.2 pF to VSS. The eight bottom gates on VNB add about 8 pF, so the
+13.1 pF to VSS. The eight bottom gates on VNB add about 8 pF, so the
 filter's time constant is near 0.56 us, a pole near 280 kHz. The cascode
 gate line VNC is set by ICAS in a 1.5/14.6 diode and carries 2 pF.
 
@@ -242,14 +242,14 @@ their schematics. Every figure comes from the run named in section 9.
      - extracted
    * - Supply sensitivity at 1 MHz, codes 0, 8, 15
      - at most 10 %/V
-     - 3.58 to 3.82
-     - 5.12
+     - 3.82 to 4.05
+     - 5.29
      - ff_hot_rhigh, code 15
      - extracted
    * - Start-up, 1 us and 1 ms ramps, -20 and 85 C
      - at most 10 us
-     - 4.81
-     - 6.01
+     - 4.82
+     - 6.00
      - ff_hot_rhigh, 1 us, 85 C
      - extracted
    * - Output noise at 100 kHz (.noise estimate)
@@ -260,8 +260,8 @@ their schematics. Every figure comes from the run named in section 9.
      - extracted
    * - Output pair mismatch sigma, before trim
      - at most 1.5 %
-     - 0.40
-     - 0.40
+     - 0.35
+     - 0.35
      - tt, 30 seeds
      - extracted
    * - Quiescent current, codes 0 and 15
@@ -278,8 +278,8 @@ their schematics. Every figure comes from the run named in section 9.
      - extracted
    * - Core phase margin, both loops
      - at least 45 deg
-     - 74.0 and 77.0
-     - 65.6
+     - 73.7 and 76.9
+     - 65.4
      - ff_hot, follower loop
      - extracted
    * - Least working supply, codes 0, 8 and 15 (own row)
@@ -314,15 +314,15 @@ their schematics. Every figure comes from the run named in section 9.
      - extracted trim DAC
    * - Distribution drawn alone, pair mismatch sigma
      - at most 1.5 %
-     - 0.38
-     - 0.38
+     - 0.34
+     - 0.34
      - tt, 30 seeds
      - extracted distribution
    * - Core and start-up drawn alone, start-up
      - at most 10 us
-     - 4.68
-     - 5.83
-     - ff_hot_rhigh, 1 us, 85 C
+     - 4.67
+     - 6.03
+     - ff_hot_rhigh, 1 us, -20 C
      - extracted core and start-up
 
 4.1 Trim code change while running
@@ -612,17 +612,17 @@ starts from PD held high through the supply ramp.
      - Worst at
    * - Supply current with PD high, code 15, RANGE high (pd_supply)
      - at most 20 nA
-     - 0.72
-     - 1.12
+     - 0.59
+     - 1.22
      - ff_hot
    * - Current into each output with PD high (pd_output)
      - at most 1 nA
-     - 0.16
      - 0.17
+     - 0.18
      - ff_hot_rhigh
    * - Wake from PD falling, -20 and 85 C, both ranges (pd_wake)
      - at most 10 us
-     - 5.37 to 6.09
+     - 5.35 to 6.05
      - 7.58
      - ss_cold, 85 C, RANGE low
    * - Output with RANGE high over RANGE low (range_ratio)
@@ -637,8 +637,8 @@ starts from PD held high through the supply ramp.
      - ff_hot
    * - Output pair mismatch sigma, RANGE high (range_mismatch)
      - at most 1.5 %
-     - 0.26
-     - 0.26
+     - 0.33
+     - 0.33
      - tt, 30 seeds
    * - Output at code 8, RANGE high, driving a VCO (range_function_typical)
      - 19 to 21 uA
@@ -652,15 +652,15 @@ starts from PD held high through the supply ramp.
      - ff_hot_rhigh (24.68 at ss_cold_rlow)
    * - Start-up with RANGE high, both ramps, -20 and 85 C (range_startup)
      - at most 10 us
-     - 4.57
-     - 5.74
+     - 4.58
+     - 5.73
      - ff_hot_rhigh, 1 us, 85 C
 
 The range ratio is 2.000 within the printed digits on the extracted
 distribution too, because each second pair is drawn as a copy of the first
 pair, in the same point-symmetric pattern and under the same plate. Their
 mismatch is held by range_mismatch instead. With RANGE high each second
-cascode gate stays within 0.011 mV of VNC at the end of every wake,
+cascode gate stays within 0.007 mV of VNC at the end of every wake,
 start-up and VCO run, against a bound of 10 mV. The RANGE-high VCO load has
 input devices of twice the width (32/8), which keep IOUT at 0.576 V at
 ss_cold_rlow with 24.7 uA.
@@ -768,10 +768,11 @@ sign-off.
 7 Area
 ======
 
-All four leaf blocks are drawn by one klayout.db script (``make layout``).
-The areas below are the bounding boxes of the drawn cells. The top cell,
-which places the four blocks with their wiring, is not drawn yet, so the
-macro's area is an estimate.
+All four leaf blocks are drawn by a short klayout.db script in layout/, one
+file a cell beside a file of drawing parts (``make layout``). The areas
+below are the bounding boxes of the drawn cells. The top cell, which places
+the four blocks with their wiring, is not drawn yet, so the macro's area is
+an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -783,34 +784,47 @@ macro's area is an estimate.
    * - bias_core
      - 9733 um2
      - 11 transistors and their dummies, 10 resistor segments and the two
-       MIM capacitors over them
+       MIM capacitors over them, with a free window under CY for the
+       start-up's devices
    * - bias_startup
-     - 1430 um2
-     - 10 transistors and a 10 x 10 um MIM capacitor
+     - 3063 um2
+     - 10 transistors and a 10 x 10 um MIM capacitor, which stands 31.7 um
+       above the devices so that it lands beside CD once the devices are
+       placed in the core's window; the cell is mostly empty
    * - bias_trim
      - 4783 um2
      - 50 unit pfets, a dummy unit and end dummies, and 8 switches
    * - bias_distribution
-     - 9386 um2
-     - 36 output and reference fingers of 10 um with their dummies, 16
-       switches, the VNC diode, the filter resistor, and C_f (13.2 pF) and
-       the VNC capacitor (2 pF) over them
+     - 10376 um2
+     - 36 output and reference fingers of 10 um with their dummies, each on
+       an island of its own, 16 switches, the VNC diode, the filter
+       resistor, and C_f (13.1 pF) and the VNC capacitor (2 pF) over them
    * - macro (estimate)
      - about 27,000 um2
-     - the four blocks and their wiring
+     - the four blocks, the start-up inside the core, and their wiring
 
 In bias_core the devices stand in bands under the two MIM capacitors (9.8 pF
-on Y, 7.2 pF on D), whose area sets the size of the cell. The pfet mirror
-lies in two rows, [Y D D Y] over [D Y Y D], so linear, quadratic and cross
-gradients cancel and each leg has two fingers at a diffusion edge. Each
-row ends in a dummy finger on its own diffusion, and the cascode row, in
-the order Y Y D D D D Y Y, is centred over the mirror. M1 and its half copy
-MS share one row in the order A B A A B A, with dummies on the row's
-diffusion. The eight segments of R lie in one row with a dummy segment at
-each end, beside Rb and Rz. M2 and the follower each sit in a p-well tied to
-its source, isolated by deep n-well with an n-well ring on VDD. The
-power-down pull-ups of VPB and VPC sit in the mirror's n-well beside the
-lower mirror row, and the pull-down of X beside them.
+from Y to VSS, 7.2 pF from D to DZ), whose area sets the size of the cell.
+CD's bottom plate DZ reaches VDD through Rz and carries the supply ripple,
+so every device and wire on X and Y stands under CY, whose bottom plate is
+VSS: R, M2, the follower, the X pull-down and the M1 row. The pfet cascode
+row lies on CY's top edge, its tracks under CY and its fingers under a met2
+shield on VSS, and the pfet mirror rows, Rb and Rz stand under CD. The X
+and Y spines end under CY. The extraction gives under 0.002 fF from X to DZ
+and 0.26 fF from Y to DZ. A window of 61.2 by 26.3 um under CY is kept free
+for the start-up's devices, which the top cell will place there, and a
+trial assembly of the two cells without top-level routes takes 9,773 um2.
+
+The pfet mirror lies in two rows, [Y D D Y] over [D Y Y D], so linear,
+quadratic and cross gradients cancel and each leg has two fingers at a
+diffusion edge. Each row ends in a dummy finger that shares the row's
+diffusion, and the cascode row, in the order Y Y D D D D Y Y, is centred
+over the mirror. M1 and its half copy MS share one row in the order
+A B A A B A, with dummies on the row's diffusion. The eight segments of R
+lie in one row with a dummy segment at each end. M2 and the follower each
+sit in a p-well tied to its source, isolated by deep n-well with an n-well
+ring on VDD. The power-down pull-ups of VPB and VPC sit in the mirror's
+n-well.
 
 The trim DAC is one array of unit devices in two bands, each a row of 13
 mirror devices (9.53/2) under a row of their cascodes (9.53/1). Every leg
@@ -819,26 +833,41 @@ unit in one band and the odd fixed unit in the other. The order of the
 lower band is 0 0 0 0 1 1 3 1 1 0 0 0 0 and of the upper band
 A S S S 2 F F F 2 S S S D, where the digits are the switched legs, F a fixed
 unit, S a unit of the fixed leg's stack, A the ICAS unit and D a dummy unit.
-Every row ends in a dummy, and the switches stand below the array.
+Every row ends in a dummy, and the switches stand below the array. Every leg
+centres on the array's centre column in x. In y each leg lies wholly in one
+band, 12.66 um above or below the array's centre: legs 0, 1 and 3 below,
+leg 2, the fixed leg and the ICAS unit above. A linear gradient of 0.5% per
+100 um across the bands then moves a switched leg by at most 0.005 LSB
+(leg 3), and the fixed leg by 0.016 LSB, which shifts every code alike and
+is taken up by the trim.
 
 In bias_distribution the 20 um bottom (L = 8 um) and cascode (L = 1 um)
-devices are two 10 um fingers each, in two rows point-symmetric about the
-reference, [D O0 O1 R O2 O3 D] over [D O3 O2 R O1 O0 D], each bottom under
-its cascode. The second-range pairs take the same pattern in two more rows,
-with a dummy in the reference's place. C_f covers the whole array, its
-edges outside every row, so every finger sees the same metal above it. The
+devices are two 10 um fingers each, every finger on an island of its own
+with its cascode above it. The first range's two rows are point-symmetric
+about the reference, [D O0 O1 R O2 O3 D] over [D O3 O2 R O1 O0 D], and the
+second range's pairs take the same pattern, with a dummy in the
+reference's place, in one row above and one row below them, so both ranges
+centre on the reference branch in x and y. Each output leaves the array on
+its own track between two VSS tracks to an outlet on the left, while ICAS,
+VNB and the MID nets leave to the right, and every output couples 1.22 to
+1.27 fF to the cascode gate line ICAS. C_f covers the whole array, its edges
+outside every row, so every finger sees the same metal above it. The
 switches, the RANGE inverter, the VNC diode and R_f stand in one row below
 the array, under the VNC capacitor.
 
-Tap rings tie the substrate to VSS and the n-wells to VDD, and only VSS taps
-the substrate. Every net reaches a vertical met1 spine right of the
-devices, where the ports are labelled. The picture below shows, from left to
-right, bias_core, bias_distribution, bias_startup and bias_trim.
+Supply ties and output paths carry two cuts for each via. Tap rings tie the
+substrate to VSS and the n-wells to VDD, and only VSS taps the substrate.
+Every net reaches a vertical met1 spine, where the ports are labelled. The
+centroid test of section 8 holds every matched leg on its reference's. The
+picture below shows, from left to right, bias_core, bias_distribution,
+bias_startup and bias_trim.
 
 .. image:: plots/layout.png
 
 The picture is drawn from build/gds by ``doc/plots/layout_plot.py``
-(``make plots``). The areas come from the run named in section 9.
+(``make plots``). The areas come from the run named in section 9, the
+couplings from its extracted netlists, and the centroids and the trim's y
+offsets from ``make centroids`` on the same commit.
 
 8 Verification
 ==============
@@ -864,13 +893,13 @@ below.
      - Worst figure
    * - signoff/bias_core.toml (core and start-up)
      - core_startup, start-up at every corner, both ramps, -20 and 85 C
-     - 5.83 us at ff_hot_rhigh, 1 us ramp, 85 C (at most 10 us)
+     - 6.03 us at ff_hot_rhigh, 1 us ramp, -20 C (at most 10 us)
    * - signoff/bias_trim.toml
      - trim_iout, each output after the trim search at 27 C
      - 9.91 uA at ff_hot_rhigh (9.5 to 10.5 uA)
    * - signoff/bias_distribution.toml
      - distribution_mismatch, sigma of (I0 - I3) over their mean, 30 seeds
-     - 0.38% at tt (at most 1.5%)
+     - 0.34% at tt (at most 1.5%)
 
 Some checks were not run, and some parts are not yet in their final form.
 They are listed below with the reason.
@@ -883,7 +912,7 @@ They are listed below with the reason.
      - Status
    * - Antenna rules
      - Not part of the sign-off's DRC. Magic's antenna check was run once
-       outside CI by ``make antenna`` on the layout of commit d3ce199 and
+       outside CI by ``make antenna`` on the layout of commit 110a18a and
        found 0 violations on each of the four drawn cells.
    * - Metal and poly density
      - Not run. The drawn cells are blocks of a macro that is not yet
@@ -895,9 +924,11 @@ They are listed below with the reason.
    * - P-well junctions of M2 and the follower
      - Not extracted, since Magic extracts no well junctions. On the
        schematic, estimates of 140 fF (X to VDD) and 110 fF (VPB to VDD)
-       lowered the supply sensitivity (design notes, section 17), so the
-       extracted core is the pessimistic case. A run with the junctions
-       added at the bench comes with the top cell.
+       lowered the supply sensitivity (design notes, section 17), but a
+       sweep of the capacitance from VDD to X was not monotonic (design
+       review, section 6), so the extracted core is not known to be the
+       worse case. A run with the junctions added at the bench comes with
+       the top cell.
    * - Top cell and wiring between the blocks
      - Not drawn yet. The blocks are joined in the netlist of dapple_bias,
        without the capacitance of the routes between them.
@@ -905,8 +936,10 @@ They are listed below with the reason.
      - Not checked until the top cell is drawn. Capacitance from VDD to X
        moves the supply sensitivity (design review, section 6).
 
-Five planted faults are built, each a patch applied to a copy of the
-project, and each must turn a passing item into a failing one. A fault in
+Six planted faults are built, each a patch applied to a copy of the
+project, and each must turn a passing item into a failing one. Five are
+faults of the sign-off, and the sixth is applied by the centroid test,
+because LVS cannot see it. A fault in
 a drawn block patches its layout too, because the macro simulates the
 block's extraction. They are listed below.
 
@@ -918,8 +951,8 @@ block's extraction. They are listed below.
      - Slip
      - Caught by
    * - output mirror length
-     - output 3's first bottom mirror device at l=7 instead of l=8, in the
-       schematic and the layout
+     - output 3's first-range bottom device at l=7 instead of l=8, one
+       value in the schematic and one in the layout
      - iout_trimmed, output 3 at 10.97 uA at ss_cold_rlow
    * - trim DAC fixed leg
      - the fixed leg with two of its three parallel units, in the schematic
@@ -930,7 +963,7 @@ block's extraction. They are listed below.
      - the start-up's series cut pfet gated by VSS instead of PD, in the
        schematic and the layout, so the pull-up fights the N pull-down in
        power-down
-     - pd_supply, 183 to 511 nA over the corners against 20 nA
+     - pd_supply, 182 to 511 nA over the corners against 20 nA
    * - mirror finger on the other leg
      - the drain strip of the last finger of the upper pfet mirror row
        drawn on the leg into D, with its end dummy
@@ -938,6 +971,12 @@ block's extraction. They are listed below.
    * - output gates on the reference bar
      - output 1's bottom fingers drawn on the reference's ITRIM gate bar
      - LVS of bias_distribution
+   * - mirror fingers swapped
+     - one Y and one D finger of the core's pfet mirror drawn on the other
+       leg, each with its end dummy, so the rows read D Y Y Y over D D D Y
+       and LVS still matches
+     - the centroid test, which finds the leg into D 3.4 um left of and
+       7.1 um above the leg into Y
 
 The caught figures come from the faults check of the runs named in section
 9. The fixed-leg fault's model_agreement comes from ``signoff sim
@@ -948,15 +987,18 @@ model's own trimmed current is judged as a row.
 9 Revision
 ==========
 
-This revision draws the trim DAC on one unit device and the distribution,
-redraws the core's pfet mirror in two rows, and simulates every bench on
-the extraction of all four leaf blocks. The figures of sections 3, 4, 5, 7
-and 8 come from ``make signoff JOBS=6`` of 2026-12-25 on commit d3ce199,
-which ran ``signoff run`` on signoff/bias_core.toml, signoff/bias_trim.toml,
-signoff/bias_distribution.toml and signoff/dapple_bias.toml, and all four
-ended SIGNOFF PASS. Sections 4.1 to 4.4, 5.1 and 6.2, the noise with RANGE
-high in section 5, and the fixed-leg fault's model_agreement in section 8
-name their own runs. The runs of sections 4.1, 4.2, 5.1 and 6.2 and of the
-noise with RANGE high were made before the trim DAC and the distribution
-were drawn, with those two blocks simulated from their schematics, and were
-not repeated for this revision.
+This revision repairs the drawn leaves. Every device and wire on the core's
+nodes X and Y stands under CY or under a VSS shield, the distribution's
+second range is centred on the reference and its outputs leave the array on
+tracks of their own, supply and output vias carry two cuts, and a test
+holds every matched leg's centroid on its reference's. The figures of
+sections 3, 4, 5, 7 and 8 come from ``make signoff JOBS=5`` of 2026-12-25
+on commit 110a18a, which ran ``signoff run`` on signoff/bias_core.toml,
+signoff/bias_trim.toml, signoff/bias_distribution.toml and
+signoff/dapple_bias.toml, and all four ended SIGNOFF PASS. Sections 4.1 to
+4.4, 5.1 and 6.2, the noise with RANGE high in section 5, and the fixed-leg
+fault's model_agreement in section 8 name their own runs, made on earlier
+netlists and not repeated for this revision. Those of sections 4.1, 4.2,
+5.1 and 6.2 and of the noise with RANGE high were made before the trim DAC
+and the distribution were drawn, and those of sections 4.3 and 4.4 and of
+the fixed-leg fault on the drawn blocks before this repair.

@@ -348,3 +348,138 @@ The unit width estimated from the core's 40 um device, 40 / (4 + 1/6) =
 differs from it by up to 3.8% of its own step, so the worst DNL of the
 transistor transfer is 0.13 LSB at ss_cold_rlow (the step from code 7
 to 8), against under 0.05 LSB expected in the plan.
+
+29 CY and CD met across M2 and the follower
+===========================================
+
+The 1.6 um gap between CY, whose met3 bottom plate is VSS, and CD, whose
+bottom plate DZ reaches VDD through Rz, crossed M2's fingers and the
+follower's gate. The X and Y spines, the X pull-down and the pfet cascode
+row with Y's drain strips lay under CD as well. The extraction of commit
+3f0ed5f gave 5.06 fF from X to DZ and 9.76 fF from Y to DZ. R, M2, the
+follower, the X pull-down and the M1 row now stand under CY. The cascode
+row lies on CY's top edge with its tracks under CY and its fingers under a
+met2 shield on VSS, and Rb and Rz moved under CD. Each spine ends at its own
+runs, so X and Y stop under CY. CY, CD and the cell's 9,733 um2 are
+unchanged. The extraction of commit e17a848 gives under 0.002 fF from X to
+DZ and 0.26 fF from Y to DZ, from the edge of CY's top plate facing DZ
+across the gap. X to D fell from 5.73 to 4.33 fF and Y to D from 8.61 to
+5.96 fF. The couplings come from ``signoff run signoff/bias_core.toml
+--only lvs,pex`` on both commits.
+
+The supply sensitivity at 1 MHz rose from 3.82, 3.94 and 5.12 %/V to 4.02,
+4.15 and 5.26 %/V at tt, ff_hot and ff_hot_rhigh (``signoff sim
+signoff/dapple_bias.toml psrr`` on both commits). The old couplings were
+put back into the new extraction one group at a time: the two DZ couplings
+alone raise the figure at tt by 0.04 %/V, and all the moved couplings
+together lower it by 0.13 %/V, so the rise comes from the rewired gate
+lines of VPB and VPC and not from the shield.
+
+30 Wide met2 shield too close to the via pads
+=============================================
+
+The first met2 shield over the cascode row kept 0.14 um from the VDD via
+pads below it and failed m2.3ab in KLayout and met2.3b in Magic, because
+met2 wider than 3 um needs 0.28 um. The shield keeps 0.3 um.
+
+31 Plate tab drawn over another net's run
+=========================================
+
+LVS of the rearranged core found VPC shorted to DZ. With the spines now to
+the right of CD's tab, the free-track search was given its span in reverse
+order and saw no overlap, so DZ's tab run was drawn on VPC's run. The span
+is sorted before the search.
+
+32 Start-up MIM under CY once placed in the core
+================================================
+
+The start-up's devices are to stand in the free window under CY when the
+top cell places them (61.2 by 26.3 um, 1,614 um2, from x 0.9 to 62.1 and
+y 39.5 to 65.8 um in the core). At its old place beside the devices the
+start-up's MIM would then have fallen on CY. It now sits 31.7 um above the
+devices, so that with the start-up cell at (1.0, 42.0) in the core it lands
+beside CD's lower right corner. A first placement kept 1.36 um from CD's
+capm, which KLayout passes at 1.2 um but which left 0.02 um over Magic's
+1.34 um, so the MIM moved 0.2 um further out. Placed so, the core and the
+start-up take 73.98 by 132.10 um (9,773 um2), and a trial assembly of the
+two cells with no top-level routes was clean in KLayout's deck and Magic's
+full DRC. The start-up's own cell now spans 3,063 um2, mostly empty, because
+of the MIM's new place.
+
+33 Supply sweep settled off by more than its figure
+===================================================
+
+After the core was rearranged, supply_change read 0.280% at ss_cold and
+code 15 against 0.008% before. One point of the DC sweep (1.82 V) settled
+0.5 mV off on VPB, inside ngspice's default relative tolerance of 1e-3,
+and the new device order of the extraction took the solver down another
+path. The supply bench now runs at a relative tolerance of 1e-5, where both
+layouts give 0.0020% at that corner and code.
+
+34 Second range off the reference's centroid
+============================================
+
+The second-range rows stood below both first-range rows, so their bottoms
+centred 48.9 um and their cascodes 49.7 um below the reference branch, and
+each output's centroid with RANGE high lay 24.5 um from the reference's.
+Every bottom finger now stands on an island of its own with its cascode
+over its MID strip, and the second range's two rows sit one above and one
+below the first range's, each row B the row A turned about the reference
+finger. ``make centroids`` on commit 110a18a puts every output of both
+ranges, bottoms and cascodes, on the reference branch within 1 nm in x and
+y. The cell grew from 9,386 to 10,376 um2 for the single-finger islands
+and the output tracks.
+
+35 Output 3 routed over VNC
+===========================
+
+Output 3's track crossed the cascode gate line, so the extraction of
+commit 3f0ed5f gave IOUT3 11.61 fF to ICAS against 1.57 to 1.68 fF for the
+other outputs, and neighbouring outputs 17.1 to 18.8 fF to each other.
+Each output now leaves the array on its own track across the cascode row,
+between two VSS tracks, to an outlet on the left between VSS lines, while
+ICAS, VNB and the MID nets leave to the right. The extraction of commit
+110a18a gives each output 1.22 to 1.27 fF to ICAS, 0.38 to 0.42 fF to
+VNB, 0.22 to 0.23 fF to ITRIM and 0.50 to 0.52 fF to each other output
+(``signoff run signoff/bias_distribution.toml --only lvs,pex``).
+
+36 Second cascode gate beside RANGEB
+====================================
+
+In the first redrawn distribution, output 3's second cascode gate VC3 ran
+beside the RANGEB spine for the height of the cell and coupled 10.3 fF to
+it. With RANGE low, RANGEB follows VDD and carries the supply ripple. The
+range selects' spines now lie beside PD, which is held low, and VC3 sees
+0.8 fF of RANGEB.
+
+37 C_f carried over the outlets slowed the start-up
+===================================================
+
+The first redrawn C_f ran on over the output outlets and the MID links and
+grew to 15.6 pF. With R_f shortened to hold the time constant, the
+start-up still settled 0.5 us later, 6.52 against 6.01 us at ff_hot_rhigh
+and 85 C. C_f covers the array alone again at 13.1 pF
+(67.26 by 97.14 um) with R_f at l = 24.7 um, and its plates are carried on
+over the outlets and links as met3 and met4 without capm.
+
+38 Layout faults that no longer applied
+=======================================
+
+The layout was split into one file a cell beside a file of drawing parts,
+and every planted layout fault was a patch of the single script. Each patch
+was rewritten against the file of its cell before any cell was changed, and
+again after each change of that file, and every fault was caught as before.
+The short output bottom fault had added a function and re-islanded output
+3. With every bottom finger on an island of its own it is now one value in
+the island table and one in the schematic.
+
+39 Centroid extraction joined nets through the plates
+=====================================================
+
+The first extraction of the core for the centroid measurement joined Y to
+VSS and D to DZ, because it took every via3 as a contact from met3 to
+met4, including those inside capm that join a MIM's top plate to its met4.
+It also joined each resistor's two heads through the poly under POLYRES.
+The measurement now joins met3 to met4 only through via3 outside capm and
+cuts the resistor bodies out of the conducting poly, and it extracts X, Y,
+D, DZ and VSS as separate nets.

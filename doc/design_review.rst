@@ -584,3 +584,162 @@ signoff JOBS=6`` of 2026-12-25 on commit d3ce199, which ran the
 configurations bias_core, bias_trim, bias_distribution and dapple_bias in
 signoff/, and all four ended SIGNOFF PASS. The trim DAC's DNL comes from ``make
 records`` on the same commit (the dapple-bias model records, section 2).
+
+10 Review of the four drawn leaves
+==================================
+
+The landed macro with all four leaf blocks drawn was run again, and its
+GDS, extraction and documents read, by three reviewers who had no part in
+it. None found a serious fault in the circuit. The table gives the eleven
+findings. Those that belong to later work are marked open, with the part
+that will answer them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 40
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - The gap between CY and CD runs across M2 and the follower. CD's
+       bottom plate DZ carries the supply ripple, and the extraction gave
+       X to DZ 5.07 fF and Y to DZ 9.76 fF.
+     - major
+     - R, M2, the follower, the X pull-down and M1 stand under CY. The
+       cascode row's fingers lie under a met2 shield on VSS, and the X and
+       Y spines end under CY (design notes, section 29).
+     - Run of section 12: X to DZ under 0.002 fF and Y to DZ 0.26 fF,
+       supply_sensitivity at most 5.29 %/V at codes 0, 8 and 15 and every
+       corner.
+   * - Output 3's route runs over VNC (11.6 fF against 1.6 fF for the
+       other outputs), so the outputs part above 100 MHz.
+     - major
+     - Each output leaves the array on its own track between VSS tracks,
+       clear of ICAS, VNB and the MID nets (design notes, section 35). The
+       project row supply_sensitivity_band is open.
+     - Run of section 12: every output couples 1.22 to 1.27 fF to ICAS.
+       The band row and the sweep of all four outputs to 300 MHz at every
+       corner are not built yet (signoff/pending).
+   * - Datasheet figures made on older netlists.
+     - serious
+     - Open. The datasheet runs are to be regenerated on the final
+       netlists with the release.
+     - Not run yet. Datasheet, section 9, names the sections whose runs
+       predate the drawn blocks.
+   * - No check sees a broken matching pattern.
+     - major
+     - The centroid test reads the built GDS and holds each matched leg's
+       centroid on its reference's.
+     - Run of section 12: 48 checks within 5 nm. A planted swap of one Y
+       and one D mirror finger, which LVS matches, moves the leg into D by
+       3.4 um in x and 7.1 um in y and fails the test.
+   * - The settling measure cannot see a dead output.
+     - major
+     - Open, with the start-up and wake rows.
+     - Not run yet.
+   * - Saturation margin under 0.1 V at ff_hot.
+     - minor
+     - Open, with the margins record at five corners.
+     - Not run yet.
+   * - Printed bounds that no row judges (gate_gap_mv, release_na).
+     - minor
+     - Open. The project rows range_gate_gap and startup_release are
+       planned (architecture, section 9).
+     - Not built yet (signoff/pending).
+   * - The model's block runs are a second bench system.
+     - major
+     - Open, with the model's block decks.
+     - Not run yet.
+   * - The second range sits 24.5 um off the reference's centroid, and the
+       trim legs differ by 25.3 um in y.
+     - minor
+     - The second range's rows stand one above and one below the first
+       range's (design notes, section 34). The trim's y offsets are stated
+       in the datasheet, section 7.
+     - Run of section 12: every output of both ranges within 5 nm of the
+       reference in x and y. Trim legs at 12.66 um above or below the
+       array's centre, 0.005 LSB at most for a switched leg at 0.5% per
+       100 um.
+   * - "The extracted core is the pessimistic case" rests on one point.
+     - minor
+     - Open, with the top cell's psrr run with the junction estimates.
+     - Not run yet.
+   * - Single cuts, a fault that is a redesign, and wording.
+     - minor
+     - Supply ties and output paths carry two cuts for each via. The
+       short output bottom fault is one value in the schematic and one in
+       the layout (design notes, section 38). The README and the
+       datasheet, section 7, are corrected. The start-up under CY belongs
+       to the top cell and is open.
+     - Run of section 12: DRC and LVS clean on every drawn cell, and every
+       fault caught.
+
+11 Review of the repair plan
+============================
+
+The repair plan was read by one reviewer who had no part in it, working by
+reading, hand calculation and the GDS. The table gives its eight findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 40
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - A function-band floor on settling rejects working outputs at 85 C.
+     - serious
+     - Open. The floor is to be 3 uA (6 uA with RANGE high).
+     - Not run yet.
+   * - A sensitivity row to 300 MHz cannot be met by any layout.
+     - serious
+     - Open. The band row is to end at 100 MHz and to be judged on the
+       leaves and on the extracted top.
+     - Not built yet (signoff/pending).
+   * - Clearing the CY and CD gap off M2 takes the start-up's window.
+     - major
+     - CY, CD, M2 and the window were planned together, with CY and CD
+       unchanged (design notes, section 32).
+     - Run of section 12: a free window of 61.2 by 26.3 um (1,614 um2)
+       under CY. A trial assembly of the core and the start-up, without
+       top-level routes, took 9,773 um2 and was clean in KLayout's deck and
+       Magic's full DRC. The top cell is open.
+   * - range_gate_gap is read as a unit error by the sign-off.
+     - major
+     - Open, with the row.
+     - Not built yet.
+   * - Splitting the layout script breaks every layout fault patch.
+     - major
+     - The split came first, and every patch was rewritten against the
+       file of its cell (design notes, section 38).
+     - Run of section 12: the five faults of the four configurations
+       caught.
+   * - startup_release named the supply current, which the pull-up sets by
+       design.
+     - major
+     - Open. The row is to read the kick, seed and drain lines.
+     - Not built yet.
+   * - A centroid test on build/gds runs before the GDS exists.
+     - minor
+     - The test builds the clean and the patched GDS into a temporary
+       folder.
+     - pytest on a clean clone, in CI.
+   * - The model refactor had no fixed baseline.
+     - minor
+     - Open, with the model's block decks.
+     - Not run yet.
+
+12 Runs of the repaired leaves
+==============================
+
+The figures of sections 10 and 11 come from ``make signoff JOBS=5`` of
+2026-12-25 on commit 110a18a, which ran signoff/bias_core.toml,
+signoff/bias_trim.toml, signoff/bias_distribution.toml and
+signoff/dapple_bias.toml, and all four ended SIGNOFF PASS. The couplings
+come from the extracted netlists of that run, and the centroids from ``make
+centroids`` on the same commit. The couplings before the repair come from
+``signoff run signoff/bias_core.toml --only lvs,pex`` and the same for
+bias_distribution on commit 3f0ed5f, and the trial assembly of the core and
+the start-up from a scratch script on commit e17a848, which was not kept.

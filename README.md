@@ -25,8 +25,9 @@ identical pair in beside each output pair.
 ```
 
 The whole macro is transistor-level SPICE on the kit. Its four leaf blocks
-(core, start-up, trim DAC and distribution) are also drawn, by one
-klayout.db script in layout/ (`make layout` writes build/gds/), and every
+(core, start-up, trim DAC and distribution) are also drawn by a short
+klayout.db script in layout/, one file a cell beside one file of drawing
+parts (`make layout` writes build/gds/), and every
 bench simulates their netlists as Magic extracts them from that layout. The
 top cell that places the four blocks is not drawn yet. A Python error model
 in model/ takes its parameters from block simulations at each corner and is
@@ -46,43 +47,44 @@ from their layout, with their wiring capacitance. The model rows judge the
 error model, whose parameters come from block runs on the same extracted
 netlists. The three rows of one drawn block come from that block's own
 configuration, which simulates the block as extracted and the other blocks
-from their schematics. The figures come from `make signoff JOBS=6` of
-2026-12-25 on commit d3ce199, in which all four configurations ended
+from their schematics. The figures come from `make signoff JOBS=5` of
+2026-12-25 on commit 110a18a, in which all four configurations ended
 SIGNOFF PASS.
 
 | Row | Limit | Typical | Worst | Where | Netlist |
 |---|---|---|---|---|---|
 | iout_trimmed | 9.5 to 10.5 uA | 10.01 | 9.88 | ff_hot_rhigh | extracted |
 | supply_change | at most 2 % | 0.011 | 0.016 | ff_hot, code 8 | extracted |
-| supply_sensitivity | at most 10 %/V | 3.82 | 5.12 | ff_hot_rhigh, code 15 | extracted |
-| startup | at most 10 us | 4.81 | 6.01 | ff_hot_rhigh, 1 us ramp, 85 C | extracted |
+| supply_sensitivity | at most 10 %/V | 4.05 | 5.29 | ff_hot_rhigh | extracted |
+| startup | at most 10 us | 4.82 | 6.00 | ff_hot_rhigh, 1 us ramp, 85 C | extracted |
 | noise | at most 10 pA/rtHz | 4.13 | 4.68 | ss_cold_rlow | extracted |
-| mismatch | sigma at most 1.5 % | 0.40 | 0.40 | tt, 30 samples | extracted |
+| mismatch | sigma at most 1.5 % | 0.35 | 0.35 | tt, 30 samples | extracted |
 | quiescent | at most 60 uA | 39.6 | 39.6 | tt, code 15 | extracted |
 | function_typical | 9.5 to 10.5 uA | 10.01 | 10.01 | tt | extracted |
 | function_corners | 7.85 to 13.8 uA | 10.01 | 8.37 | ff_hot_rhigh | extracted |
 | compliance | at most 2 % | 0.048 | 0.117 | ff_hot | extracted |
-| core_stability | at least 45 deg | 74.0 | 65.6 | ff_hot, follower loop | extracted |
+| core_stability | at least 45 deg | 73.7 | 65.4 | ff_hot, follower loop | extracted |
 | model_agreement (model) | at most 2 % | 0.031 | 0.105 | ff_hot | model and extracted |
-| core_startup (drawn core) | at most 10 us | 4.68 | 5.83 | ff_hot_rhigh, 1 us ramp, 85 C | extracted core and start-up |
+| core_startup (drawn core) | at most 10 us | 4.67 | 6.03 | ff_hot_rhigh, 1 us ramp, -20 C | extracted core and start-up |
 | trim_iout (drawn trim DAC) | 9.5 to 10.5 uA | 10.01 | 9.91 | ff_hot_rhigh | extracted trim DAC |
-| distribution_mismatch (drawn distribution) | sigma at most 1.5 % | 0.38 | 0.38 | tt, 30 samples | extracted distribution |
+| distribution_mismatch (drawn distribution) | sigma at most 1.5 % | 0.34 | 0.34 | tt, 30 samples | extracted distribution |
 | supply_headroom (own row) | at most 1.52 V | 1.36 | 1.50 | ss_cold_rlow, code 15 | extracted |
 | model_trimmed (own row, model) | 9.5 to 10.5 uA | 10.01 | 9.88 | ff_hot_rhigh | model on extracted block runs |
-| pd_supply (own row) | at most 20 nA | 0.72 | 1.12 | ff_hot, code 15, RANGE high | extracted |
-| pd_output (own row) | at most 1 nA | 0.16 | 0.17 | ff_hot_rhigh | extracted |
-| pd_wake (own row) | at most 10 us | 6.09 | 7.58 | ss_cold, 85 C, RANGE low | extracted |
+| pd_supply (own row) | at most 20 nA | 0.59 | 1.22 | ff_hot, code 15, RANGE high | extracted |
+| pd_output (own row) | at most 1 nA | 0.17 | 0.18 | ff_hot_rhigh | extracted |
+| pd_wake (own row) | at most 10 us | 6.05 | 7.58 | ss_cold, 85 C, RANGE low | extracted |
 | range_ratio (own row) | 1.96 to 2.04 | 2.000 | 2.000 | every corner | extracted |
 | range_compliance (own row) | at most 2 % | 0.048 | 0.117 | ff_hot | extracted |
-| range_mismatch (own row) | sigma at most 1.5 % | 0.26 | 0.26 | tt, 30 samples | extracted |
+| range_mismatch (own row) | sigma at most 1.5 % | 0.33 | 0.33 | tt, 30 samples | extracted |
 | range_function_typical (own row) | 19 to 21 uA | 20.02 | 20.02 | tt | extracted |
 | range_function_corners (own row) | 15.7 to 27.6 uA | 20.02 | 16.74 | ff_hot_rhigh | extracted |
-| range_startup (own row) | at most 10 us | 4.57 | 5.74 | ff_hot_rhigh, 1 us ramp, 85 C | extracted |
+| range_startup (own row) | at most 10 us | 4.58 | 5.73 | ff_hot_rhigh, 1 us ramp, 85 C | extracted |
 | vco_pushing (stretch) | at most 0.5 | 0.010 | 0.059 | ss_cold_rlow | extracted |
 
 Nothing of the specification that is built stands in signoff/pending. The
 list holds the top cell, with its own row and fault, which is not drawn
-yet.
+yet, and three project rows of the plan that are not built yet
+(supply_sensitivity_band, range_gate_gap and startup_release).
 
 ## Sign-off
 
@@ -99,9 +101,12 @@ signoff run signoff/dapple_bias.toml -j 8
 ```
 
 The first three check one drawn block each: DRC in KLayout and Magic, LVS,
-the block's own row on its extraction inside the macro, and a planted
-layout fault (a core mirror finger on the other leg, an output's bottom
-gates on the reference's gate bar). bias_core.toml holds the start-up too.
+and the block's own row on its extraction inside the macro.
+bias_core.toml holds the start-up too. bias_core.toml and
+bias_distribution.toml each plant a layout fault that LVS must catch (a
+core mirror finger on the other leg, an output's bottom gates on the
+reference's gate bar). bias_trim.toml plants none, because the trim DAC's
+fault is planted in dapple_bias.toml, where the model must see it.
 The last judges every row of the specification on the macro with all four
 blocks extracted, the power-down and second-range rows, the model rows and
 three planted faults (an output mirror, the trim DAC's fixed leg, and the
@@ -125,6 +130,14 @@ The benches run one after another, each with JOBS parallel simulations
 (JOBS defaults to the number of cores, `make typical JOBS=4` sets it). On an
 8-core machine with JOBS=8 the whole run took 7 min 30 s on commit
 d979238, most of it in the 1 ms start-up ramps.
+
+LVS cannot see two matched fingers swapped, so the tests build the GDS
+into a temporary folder and hold the centroid of every matched leg on its
+reference's: the core's mirror legs and cascodes, M1 with MS, each trim leg
+in x, and each output of both ranges in x and y against the reference
+branch. A planted patch that swaps one Y and one D finger of the core
+mirror, which LVS still matches, must fail that test. `make centroids`
+prints the table of centroids and the trim legs' y offsets.
 
 Run the tests, draw the layout and run the four sign-off configurations,
 as CI does:
