@@ -147,8 +147,9 @@ make test
 ```
 
 `bash .ci/run` installs what it needs and then runs `make test`. On a clean
-clone of commit f7ce253, whose cells and benches are those of the final
-figures, it passed in 10 min 24 s on 8 cores with all four configurations at
+clone of commit 0fcdb51, whose cells and benches are those of the results
+table, it passed in 14 min 18 s on 8 cores, with one other simulation
+running beside it, with 310 tests passed and all four configurations at
 SIGNOFF PASS. The records
 too long for CI are make targets whose results are kept in doc/: `make
 budget` (the signed error budget), `make drift` (output current from -20 to
