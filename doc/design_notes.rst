@@ -364,7 +364,8 @@ runs, so X and Y stop under CY. CY, CD and the cell's 9,733 um2 are
 unchanged. The extraction of commit e17a848 gives under 0.002 fF from X to
 DZ and 0.26 fF from Y to DZ, from the edge of CY's top plate facing DZ
 across the gap. X to D fell from 5.73 to 4.33 fF and Y to D from 8.61 to
-5.96 fF. The couplings come from ``signoff run signoff/bias_core.toml
+5.96 fF, while X to VDD went from 32.46 to 32.20 fF and Y to VDD from 2.26
+to 2.36 fF. The couplings come from ``signoff run signoff/bias_core.toml
 --only lvs,pex`` on both commits.
 
 The supply sensitivity at 1 MHz rose from 3.82, 3.94 and 5.12 %/V to 4.02,
