@@ -442,7 +442,12 @@ between two VSS tracks, to an outlet on the left between VSS lines, while
 ICAS, VNB and the MID nets leave to the right. The extraction of commit
 110a18a gives each output 1.22 to 1.27 fF to ICAS, 0.38 to 0.42 fF to
 VNB, 0.22 to 0.23 fF to ITRIM and 0.50 to 0.52 fF to each other output
-(``signoff run signoff/bias_distribution.toml --only lvs,pex``).
+(``signoff run signoff/bias_distribution.toml --only lvs,pex``). The
+ripple sweep at code 8 (``signoff sim benches/datasheet.toml psrr_sweep``
+on commits 3f0ed5f and cb41965, both with the core as it was before its
+repair) gave the four outputs 9.11, 6.67, 9.10 and 16.71 %/V at 300 MHz
+at tt before and 6.77, 6.67, 7.24 and 7.92 %/V after, and the worst
+output at 100 MHz fell from 7.02 to 3.39 %/V over the corners.
 
 36 Second cascode gate beside RANGEB
 ====================================
@@ -451,7 +456,9 @@ In the first redrawn distribution, output 3's second cascode gate VC3 ran
 beside the RANGEB spine for the height of the cell and coupled 10.3 fF to
 it. With RANGE low, RANGEB follows VDD and carries the supply ripple. The
 range selects' spines now lie beside PD, which is held low, and VC3 sees
-0.8 fF of RANGEB.
+0.8 fF of RANGEB. Output 3 then fell from 8.49 to 7.92 %/V at 300 MHz at
+tt. A trial with ICAS beside RANGEB raised every output by about 1 %/V
+there, so ICAS is kept away from every net that carries the ripple.
 
 37 C_f carried over the outlets slowed the start-up
 ===================================================
