@@ -405,7 +405,9 @@ capm, which KLayout passes at 1.2 um but which left 0.02 um over Magic's
 start-up take 73.98 by 132.10 um (9,773 um2), and a trial assembly of the
 two cells with no top-level routes was clean in KLayout's deck and Magic's
 full DRC. The start-up's own cell now spans 3,063 um2, mostly empty, because
-of the MIM's new place.
+of the MIM's new place. The window and the area were read from the GDS of
+commit e17a848, and the trial assembly was a scratch script on that commit,
+run through KLayout's deck and Magic's DRC and not kept.
 
 33 Supply sweep settled off by more than its figure
 ===================================================
@@ -414,8 +416,11 @@ After the core was rearranged, supply_change read 0.280% at ss_cold and
 code 15 against 0.008% before. One point of the DC sweep (1.82 V) settled
 0.5 mV off on VPB, inside ngspice's default relative tolerance of 1e-3,
 and the new device order of the extraction took the solver down another
-path. The supply bench now runs at a relative tolerance of 1e-5, where both
-layouts give 0.0020% at that corner and code.
+path. The supply bench now runs at a relative tolerance of 1e-5, where a
+scratch copy of the deck gave 0.0020% at that corner and code on both
+commits 3f0ed5f and e17a848. ``signoff sim signoff/dapple_bias.toml supply
+--corner ss_cold,tt`` on commit a957597 gives at most 0.011% over both
+corners and the three codes.
 
 34 Second range off the reference's centroid
 ============================================
@@ -456,8 +461,10 @@ In the first redrawn distribution, output 3's second cascode gate VC3 ran
 beside the RANGEB spine for the height of the cell and coupled 10.3 fF to
 it. With RANGE low, RANGEB follows VDD and carries the supply ripple. The
 range selects' spines now lie beside PD, which is held low, and VC3 sees
-0.8 fF of RANGEB. Output 3 then fell from 8.49 to 7.92 %/V at 300 MHz at
-tt. A trial with ICAS beside RANGEB raised every output by about 1 %/V
+0.8 fF of RANGEB (``signoff run signoff/bias_distribution.toml --only
+lvs,pex`` on the commits before and after, 8174f2f and cb41965). Output 3
+then fell from 8.49 to 7.92 %/V at 300 MHz at tt (``signoff sim
+benches/datasheet.toml psrr_sweep --corner tt`` on the same commits). A trial with ICAS beside RANGEB raised every output by about 1 %/V
 there, so ICAS is kept away from every net that carries the ripple.
 
 37 C_f carried over the outlets slowed the start-up
@@ -466,7 +473,8 @@ there, so ICAS is kept away from every net that carries the ripple.
 The first redrawn C_f ran on over the output outlets and the MID links and
 grew to 15.6 pF. With R_f shortened to hold the time constant, the
 start-up still settled 0.5 us later, 6.52 against 6.01 us at ff_hot_rhigh
-and 85 C. C_f covers the array alone again at 13.1 pF
+and 85 C, and pd_wake read 8.11 against 7.58 us (``signoff run
+signoff/dapple_bias.toml`` on commit e044535). C_f covers the array alone again at 13.1 pF
 (67.26 by 97.14 um) with R_f at l = 24.7 um, and its plates are carried on
 over the outlets and links as met3 and met4 without capm.
 
@@ -491,3 +499,45 @@ It also joined each resistor's two heads through the poly under POLYRES.
 The measurement now joins met3 to met4 only through via3 outside capm and
 cuts the resistor bodies out of the conducting poly, and it extracts X, Y,
 D, DZ and VSS as separate nets.
+
+40 Two-cut via pads against close tracks
+========================================
+
+The first two-cut vias stood one cut above the other on every spine. In
+bias_trim and bias_startup a few met2 runs lie only 0.55 to 0.61 um from
+the next, where the 0.64 um tall pad came within 0.13 um of its
+neighbour (m2.2 in KLayout, met2.2 in Magic, at (55.9, 50.0) in bias_trim
+and (51.35, 17.97) in bias_startup, ``signoff run
+signoff/bias_trim.toml --only drc,lvs`` and the same for bias_core on the
+split layout). Where the spines stand 0.8 um apart the pair now lies
+across the spine, and the trim's VDD rail takes its pair along the rail.
+In the redrawn distribution a VSS strap moved 1.0 um above the diffusion
+put its pair 0.06 um from the C_f plate tab's via (met2.2 at (81.72,
+21.1)), and the strap went back to mid-row.
+
+41 Filter resistor head on the power-down strip
+===============================================
+
+While C_f was larger, R_f was shortened to 22.2 um, which put its VNB head
+0.095 um from the power-down nfet's VNB strip, and the two vias on the VNB
+track overlapped (via.1a_b in KLayout at (32.27, 5.2)). R_f is back at
+24.7 um with C_f at 13.1 pF.
+
+42 MID nets coupled unequally to ICAS
+=====================================
+
+In the first redrawn distribution the MID tracks ran along the bottom of
+each bottom row, 3 um above the band below's ICAS run, so MID0 coupled
+2.07 fF to ICAS against 1.25 fF for the others, and MIDREF's track among
+the outputs' MID tracks gave MID2 8.17 fF to MIDREF. The MID tracks now run
+above the VSS strap with MIDREF a lane apart, and every island has one
+strip orientation. The extraction of commit 373b9e6 gives 1.18 to 1.25 fF
+from each MID net to ICAS and at most 1.84 fF to MIDREF.
+
+43 A distribution trial that failed LVS
+=======================================
+
+One intermediate arrangement, with C_f's edge just outside the array and
+the MID links outside C_f, failed LVS. Its cause was not found, and the
+arrangement was dropped for the one with the plates carried on over the
+outlets and links, which matches.

@@ -743,3 +743,6 @@ centroids`` on the same commit. The couplings before the repair come from
 ``signoff run signoff/bias_core.toml --only lvs,pex`` and the same for
 bias_distribution on commit 3f0ed5f, and the trial assembly of the core and
 the start-up from a scratch script on commit e17a848, which was not kept.
+The centroid test ran with the rest of pytest in ``bash .ci/run`` on a clean
+clone of commit 0fcdb51, which passed with 310 tests and all four
+configurations at SIGNOFF PASS.
