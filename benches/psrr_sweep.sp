@@ -31,8 +31,10 @@ ac dec 40 1k 300meg
 let frequency_hz = real(frequency)
 foreach k 0 1 2 3
   let sensitivity$k = 100*mag(i(vout$k))/abs(op1.idc$k)/mag(v(vdd))
+  unlet at_1meg_pct_v band_pct_v
   let curve = sensitivity$k
   meas ac at_1meg_pct_v find curve at=1meg
+  meas ac band_pct_v max curve from=10k to=100meg
   let peak_pct_v = vecmax(curve)
   let index = 0
   let best = 0
@@ -43,7 +45,7 @@ foreach k 0 1 2 3
     let index = index + 1
   end
   let peak_mhz = 1e-6*frequency_hz[best]
-  print at_1meg_pct_v peak_pct_v peak_mhz
+  print at_1meg_pct_v band_pct_v peak_pct_v peak_mhz
 end
 
 set wr_singlescale

@@ -23,9 +23,9 @@ xr8     R7    VSS   VSS         sky130_fd_pr__res_high_po    w=1.41  l=28.9
 
 * pfet legs into Y and D
 xpy     AY    VPB   VDD   VDD   sky130_fd_pr__pfet_01v8      w=40  l=2  nf=4  ad=5.8   as=5.8   pd=46.3  ps=46.3  $ unit mirror device, 10 uA
-xcy     Y     VPC   AY    VDD   sky130_fd_pr__pfet_01v8      w=40  l=1  nf=4  ad=5.8   as=5.8   pd=46.3  ps=46.3  $ unit cascode
+xcy     Y     VPC   AY    VDD   sky130_fd_pr__pfet_01v8      w=40  l=0.8  nf=4  ad=5.8   as=5.8   pd=46.3  ps=46.3  $ unit cascode, 0.8 um so the mirror keeps 0.1 V at ff_hot
 xpd     AD    VPB   VDD   VDD   sky130_fd_pr__pfet_01v8      w=40  l=2  nf=4  ad=5.8   as=5.8   pd=46.3  ps=46.3  $ unit mirror device, 10 uA
-xcd     D     VPC   AD    VDD   sky130_fd_pr__pfet_01v8      w=40  l=1  nf=4  ad=5.8   as=5.8   pd=46.3  ps=46.3  $ unit cascode
+xcd     D     VPC   AD    VDD   sky130_fd_pr__pfet_01v8      w=40  l=0.8  nf=4  ad=5.8   as=5.8   pd=46.3  ps=46.3  $ unit cascode
 
 * row-end dummies
 * The pfet rows end in a dummy finger on each side, its gate on VDD and its
@@ -33,7 +33,7 @@ xcd     D     VPC   AD    VDD   sky130_fd_pr__pfet_01v8      w=40  l=1  nf=4  ad
 * on AY or AD and is listed here for LVS.
 xdpy    AY    VDD   VDD   VDD   sky130_fd_pr__pfet_01v8      w=20  l=2  nf=2  ad=2.9   as=5.8   pd=20.6  ps=41.2  $ upper mirror row, Y D D Y
 xdpd    AD    VDD   VDD   VDD   sky130_fd_pr__pfet_01v8      w=20  l=2  nf=2  ad=2.9   as=5.8   pd=20.6  ps=41.2  $ lower mirror row, D Y Y D
-xdcy    AY    VDD   VDD   VDD   sky130_fd_pr__pfet_01v8      w=20  l=1  nf=2  ad=2.9   as=5.8   pd=20.6  ps=41.2  $ cascode row, Y Y D D D D Y Y
+xdcy    AY    VDD   VDD   VDD   sky130_fd_pr__pfet_01v8      w=20  l=0.8  nf=2  ad=2.9   as=5.8   pd=20.6  ps=41.2  $ cascode row, Y Y D D D D Y Y
 
 * level shift from D to the mirror gates
 * The follower sits in an isolated p-well tied to its source. With its body

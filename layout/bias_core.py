@@ -4,18 +4,19 @@
 from parts import (ISLAND_GAP, SD, Mos, Sheet, Spines, band_base, bridge, mim, resistor_group, tap_ring,
                    tracks_below)
 
-FINGER    = 10.0     # every core MOS finger
-L_MIRROR  = 2.0      # pfet mirror, M1 and its half copy
-L_CASCODE = 1.0      # pfet cascodes, M2 and the follower
-R_WIDTH   = 1.41     # R segments and Rz
-R_LENGTH  = 28.9
-RB_WIDTH  = 0.69
-RB_LENGTH = 25.0     # four in series
-RZ_LENGTH = 15.0     # two in series
-CY_SIDE   = 70.0
-CD_SIDE   = 60.0
-PLATE_GAP = 1.6
-WELL_GAP  = 1.3      # p-tap ring to the next n-well
+FINGER         = 10.0     # every core MOS finger
+L_MIRROR       = 2.0      # pfet mirror, M1 and its half copy
+L_CASCODE      = 1.0      # M2 and the follower
+L_PFET_CASCODE = 0.8      # pfet cascode row, so the mirror keeps 0.1 V at ff_hot
+R_WIDTH        = 1.41     # R segments and Rz
+R_LENGTH       = 28.9
+RB_WIDTH       = 0.69
+RB_LENGTH      = 25.0     # four in series
+RZ_LENGTH      = 15.0     # two in series
+CY_SIDE        = 70.0
+CD_SIDE        = 60.0
+PLATE_GAP      = 1.6
+WELL_GAP       = 1.3      # p-tap ring to the next n-well
 
 # common-centroid finger orders, one net a source or drain strip, each row
 # ending in a dummy finger on its rail at both sides
@@ -152,11 +153,11 @@ def draw(layout):
     p_nets = ["VDD", "AY", "AD"]
     c_nets = ["VDD", "AD", "Y", "AY", "D"]
     mirror_width = row_width(MIRROR[:1], L_MIRROR)
-    cascode_width = row_width(CASCODE, L_CASCODE)
+    cascode_width = row_width(CASCODE, L_PFET_CASCODE)
     axis = x0 + max(mirror_width, cascode_width) / 2
     base = cy[1] + cy[3]
     c_tracks = tracks_below(base, c_nets)
-    cascode = matched_row(sheet, axis - cascode_width / 2, base, "p", L_CASCODE, CASCODE, "VPC", "VDD")
+    cascode = matched_row(sheet, axis - cascode_width / 2, base, "p", L_PFET_CASCODE, CASCODE, "VPC", "VDD")
     mirror, mirror_tracks = [], []
     top = max(d.bar_top for d in cascode)
     for nets in MIRROR:

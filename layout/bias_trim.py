@@ -5,7 +5,7 @@ from parts import ISLAND_GAP, PAIR, SD, STRIP, Mos, Sheet, Spines, band_base, dr
 
 UNIT_W  = 9.53                             # every trim unit, mirror and cascode
 UNIT_L  = 2.0                              # unit mirror device
-UNIT_CL = 1.0                              # unit cascode
+UNIT_CL = 0.8                              # unit cascode
 PITCH   = 2 * SD + UNIT_L + ISLAND_GAP     # one column a unit
 
 # Two bands of a mirror row under its cascode row, columns left to right
