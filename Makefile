@@ -61,12 +61,11 @@ clean:
 crossings: layout
 	signoff run benches/crossings.toml -j $(JOBS) --only spec --out build/crossings
 
-# once, outside CI: least Vds - Vdsat of each block on the schematic
-margins:
+# once, outside CI: least Vds - Vdsat of each block on the drawn leaves, at every corner
+margins: layout
 	@mkdir -p build
-	@signoff sim benches/margins.toml margins --schematic --corner ss_cold_rlow,ff_hot_rhigh \
-	  -j $(JOBS) --out build/margins > build/margins.log 2>&1; status=$$?; \
-	for log in build/margins/spec/margins/*/run.log; do \
+	@signoff sim benches/margins.toml margins -j $(JOBS) --out build/margins > build/margins.log 2>&1; status=$$?; \
+	for log in build/margins/spec/margins/*/post.log; do \
 	  grep -h '^margins: least' $$log | sed "s|^margins:|$$(basename $$(dirname $$log))|"; \
 	done; \
 	grep '^row ' build/margins.log; exit $$status

@@ -6,7 +6,10 @@ header line of column names, then whitespace-separated rows. The
 loop_break_*.spice files are small core netlists for the loop break, one in
 the form of the schematic and two in the form of an extraction. The folder
 model_ideal/ holds the block-run tables of an ideal corner in the form that
-the model bench writes, with known parameters.
+the model bench writes, with known parameters. The folder margins_run/ is a run
+folder of the margins bench: a deck, the blocks' netlist in the form of an
+extraction and the table that ngspice's `show` writes, with a mirror, a
+swapped nfet finger, dummies, switches, an off leg and a three-finger stack.
 
 | File | Origin |
 |---|---|
@@ -16,3 +19,4 @@ the model bench writes, with known parameters.
 | loop_break_schematic.spice | written by hand after the core's schematic |
 | loop_break_extracted.spice | written by hand in the form of Magic's ext2spice output |
 | loop_break_stuck.spice | loop_break_extracted.spice with the body terminal of one M2 finger removed |
+| margins_run/* | written by hand in the form of a run folder of the margins bench, the show table laid out in the columns of ngspice 45 |
