@@ -19,7 +19,11 @@ vout3     IOUT3  0   0.9
 
 .control
 set num_threads=1
-option reltol=1e-5
+
+* A sweep point that fails its Newton iterations falls back to a transient
+* operating point, which left single points 0.2 % off. 500 iterations keep
+* every point on Newton from the one before.
+option reltol=1e-5 itl2=500
 save v(xdut.x) v(xdut.d) i(vout0) i(vout1) i(vout2) i(vout3)
 op
 print v(xdut.x)

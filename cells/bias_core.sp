@@ -40,7 +40,7 @@ xdcy    AY    VDD   VDD   VDD   sky130_fd_pr__pfet_01v8      w=20  l=0.8  nf=2  
 * on VSS it passes only 0.8 of the supply ripple on D to VPB, which gave
 * 73 %/V at 1 MHz in the mirror legs.
 xmf     VDD   D     VPB   VPB   sky130_fd_pr__nfet_01v8_lvt  w=10  l=1  nf=1  ad=2.9   as=2.9   pd=25.8  ps=25.8  $ wide for gm, VPB pole above the D loop crossover
-xrb     VPB   VPC   VSS         sky130_fd_pr__res_high_po    w=0.69  l=100   $ 47 kohm, VPC 0.22 V below VPB at 5 uA, mirror Vds 0.1 V above Vdsat
+xrb     VPB   VPC   VSS         sky130_fd_pr__res_high_po    w=0.69  l=94.8  $ 45 kohm, VPC 0.22 V below VPB at 5 uA, MS and the mirror each 0.1 V above Vdsat
 xms     VPC   X     VSS   VSS   sky130_fd_pr__nfet_01v8      w=40  l=2  nf=4  ad=5.8   as=5.8   pd=46.3  ps=46.3  $ half of M1, 5 uA that tracks I
 
 * loop compensation
