@@ -35,8 +35,10 @@ vout1     IOUT1  0   0.9
 vout2     IOUT2  0   0.9
 vout3     IOUT3  0   0.9
 
-* the step time, as a column for the settle measure
+* the step time and the output range (RANGE is held low), as columns for the
+* settle measure
 bt0       T0     0   v={step}
+brange    RNG    0   v=0
 
 * The 1 ns trim edges reach the core through the switch gates, so gear is used.
 .options method=gear
@@ -44,7 +46,7 @@ bt0       T0     0   v={step}
 
 .control
 set num_threads=1
-save v(T0) v(xdut.x) i(vout0) i(vout1) i(vout2) i(vout3)
+save v(T0) v(RNG) v(xdut.x) i(vout0) i(vout1) i(vout2) i(vout3)
 run
 let t_step = v(T0)[0]
 let t_end = time[length(time) - 1]
@@ -80,8 +82,9 @@ foreach k 0 1 2 3
 end
 
 let t0 = v(T0)
+let range = v(RNG)
 set wr_singlescale
 set wr_vecnames
-wrdata code_step.dat t0 iout0 iout1 iout2 iout3
+wrdata code_step.dat t0 range iout0 iout1 iout2 iout3
 .endc
 .end

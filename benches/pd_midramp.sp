@@ -21,8 +21,10 @@ vout1     IOUT1  0   0.9
 vout2     IOUT2  0   0.9
 vout3     IOUT3  0   0.9
 
-* the moment the source ramp passes 1.62 V, as a column for the measure
+* the moment the source ramp passes 1.62 V and the output range, as columns
+* for the measure
 bt0       T0     0   v={ramp*1.62/vdd}
+brange    RNG    0   v={range}
 
 * The 1 ns PD edge reaches the outputs through the gate-line switches, so
 * gear is used.
@@ -31,19 +33,20 @@ bt0       T0     0   v={ramp*1.62/vdd}
 
 .control
 set num_threads=1
-save v(T0) v(xdut.x) i(vout0) i(vout1) i(vout2) i(vout3)
+save v(T0) v(RNG) v(xdut.x) i(vout0) i(vout1) i(vout2) i(vout3)
 run
 let last = length(time) - 1
 let x_end = v(xdut.x)[last]
 print x_end
 
 let t0 = v(T0)
+let range = v(RNG)
 let iout0 = -i(vout0)
 let iout1 = -i(vout1)
 let iout2 = -i(vout2)
 let iout3 = -i(vout3)
 set wr_singlescale
 set wr_vecnames
-wrdata pd_midramp.dat t0 iout0 iout1 iout2 iout3
+wrdata pd_midramp.dat t0 range iout0 iout1 iout2 iout3
 .endc
 .end

@@ -24,6 +24,10 @@ vout3     IOUT3  0   0.9
 * the step time, as a column for the measure
 bt0       T0     0   v={step}
 
+* The range column holds the range after the step, because the measure
+* judges the final current against it.
+brange    RNG    0   v={1-range}
+
 * The 1 ns RANGE edge reaches the outputs through the switched cascode
 * gates, so gear is used. Checked once at tt: with the default integration
 * the outputs settle 3.92 us after RANGE rises (gear 2.18 us), and after it
@@ -35,19 +39,20 @@ bt0       T0     0   v={step}
 
 .control
 set num_threads=1
-save v(T0) v(xdut.x) i(vout0) i(vout1) i(vout2) i(vout3)
+save v(T0) v(RNG) v(xdut.x) i(vout0) i(vout1) i(vout2) i(vout3)
 run
 let last = length(time) - 1
 let x_end = v(xdut.x)[last]
 print x_end
 
 let t0 = v(T0)
+let range = v(RNG)
 let iout0 = -i(vout0)
 let iout1 = -i(vout1)
 let iout2 = -i(vout2)
 let iout3 = -i(vout3)
 set wr_singlescale
 set wr_vecnames
-wrdata range_step.dat t0 iout0 iout1 iout2 iout3
+wrdata range_step.dat t0 range iout0 iout1 iout2 iout3
 .endc
 .end

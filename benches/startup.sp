@@ -27,8 +27,10 @@ vkick     VPC    KICK   0
 vseed     SEED   Y      0
 vdrain    D      DRAIN  0
 
-* the moment the source ramp passes 1.62 V, as a column for the measure
+* the moment the source ramp passes 1.62 V and the output range, as columns
+* for the measure
 bt0       T0     0   v={ramp*1.62/vdd}
+brange    RNG    0   v={range}
 .csparam range_high={range}
 
 * No fast edge on an ideal source, so the default integration stays. Checked
@@ -38,7 +40,7 @@ bt0       T0     0   v={ramp*1.62/vdd}
 
 .control
 set num_threads=1
-save v(T0) v(x) v(xdist.vnb) v(icas) v(xdist.vc0) v(xdist.vc1) v(xdist.vc2) v(xdist.vc3) i(vout0) i(vout1) i(vout2) i(vout3) i(vkick) i(vseed) i(vdrain)
+save v(T0) v(RNG) v(x) v(xdist.vnb) v(icas) v(xdist.vc0) v(xdist.vc1) v(xdist.vc2) v(xdist.vc3) i(vout0) i(vout1) i(vout2) i(vout3) i(vkick) i(vseed) i(vdrain)
 run
 let last = length(time) - 1
 let x_end = v(x)[last]
@@ -49,7 +51,7 @@ print x_end vnb_end vnc_end
 * with RANGE high, each second cascode gate must have reached VNC
 if range_high > 0.5
   foreach k 0 1 2 3
-    let gate_gap_mv = 1000*(v(icas)[last] - v(xdist.vc$k)[last])
+    let gate_gap_mv = 1000*abs(v(icas)[last] - v(xdist.vc$k)[last])
     print gate_gap_mv
   end
 end
@@ -67,12 +69,13 @@ meas tran drain_avg avg i(vdrain) from=$from to=$to
 let release_na = 1e9*(abs(kick_avg) + abs(seed_avg) + abs(drain_avg))
 print release_na
 let t0 = v(T0)
+let range = v(RNG)
 let iout0 = -i(vout0)
 let iout1 = -i(vout1)
 let iout2 = -i(vout2)
 let iout3 = -i(vout3)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat t0 iout0 iout1 iout2 iout3
+wrdata startup.dat t0 range iout0 iout1 iout2 iout3
 .endc
 .end

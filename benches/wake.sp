@@ -17,8 +17,9 @@ vout1     IOUT1  0   0.9
 vout2     IOUT2  0   0.9
 vout3     IOUT3  0   0.9
 
-* the moment PD starts to fall, as a column for the measure
+* the moment PD starts to fall and the output range, as columns for the measure
 bt0       T0     0   v={release}
+brange    RNG    0   v={range}
 .csparam range_high={range}
 
 * PD falls in 1 ns through 1 kohm. Checked once with method=gear at tt,
@@ -28,7 +29,7 @@ bt0       T0     0   v={release}
 
 .control
 set num_threads=1
-save v(T0) v(xdut.x) v(xdut.icas) v(xdut.xdist.vc0) v(xdut.xdist.vc1) v(xdut.xdist.vc2) v(xdut.xdist.vc3) i(vout0) i(vout1) i(vout2) i(vout3)
+save v(T0) v(RNG) v(xdut.x) v(xdut.icas) v(xdut.xdist.vc0) v(xdut.xdist.vc1) v(xdut.xdist.vc2) v(xdut.xdist.vc3) i(vout0) i(vout1) i(vout2) i(vout3)
 run
 let last = length(time) - 1
 let x_end = v(xdut.x)[last]
@@ -37,18 +38,19 @@ print x_end
 * with RANGE high, each second cascode gate must have reached VNC
 if range_high > 0.5
   foreach k 0 1 2 3
-    let gate_gap_mv = 1000*(v(xdut.icas)[last] - v(xdut.xdist.vc$k)[last])
+    let gate_gap_mv = 1000*abs(v(xdut.icas)[last] - v(xdut.xdist.vc$k)[last])
     print gate_gap_mv
   end
 end
 
 let t0 = v(T0)
+let range = v(RNG)
 let iout0 = -i(vout0)
 let iout1 = -i(vout1)
 let iout2 = -i(vout2)
 let iout3 = -i(vout3)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat t0 iout0 iout1 iout2 iout3
+wrdata wake.dat t0 range iout0 iout1 iout2 iout3
 .endc
 .end

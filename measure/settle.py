@@ -9,6 +9,9 @@ from measure.table import MeasureError, print_figure, read_table, run
 
 OUTPUTS = ["iout0", "iout1", "iout2", "iout3"]
 
+# least final current of a working output, by range
+FLOOR = {0: 3e-6, 1: 6e-6}
+
 
 def window_mean(time, values, start, stop):
     inner = (time > start) & (time < stop)
@@ -45,26 +48,40 @@ def settle_time(time, values, final, band_frac):
     return time[k] + fraction * (time[k + 1] - time[k])
 
 
+def check_floor(final, output_range):
+    # A dead output is steady and would otherwise read as settled at once.
+    floor = FLOOR[output_range]
+    if final < floor:
+        raise MeasureError(f"final current {1e6 * final:.4g} uA, below {1e6 * floor:.4g} uA "
+                           f"with range {output_range}, so it is not running")
+
+
 def read_run(path):
-    """The table of one run, its time and its constant t0."""
-    table = read_table(path, ["time", "t0"] + OUTPUTS, min_rows=2)
+    """The table of one run, its time, its constant t0 and its output range."""
+    table = read_table(path, ["time", "t0", "range"] + OUTPUTS, min_rows=2)
     time = table["time"]
     if np.any(np.diff(time) < 0):
         raise MeasureError("time is not monotonic")
     t0 = table["t0"][0]
     if np.any(table["t0"] != t0):
         raise MeasureError("t0 column is not constant")
-    return table, time, t0
+    level = table["range"][0]
+    if np.any(table["range"] != level):
+        raise MeasureError("range column is not constant")
+    if level not in FLOOR:
+        raise MeasureError(f"range is {level:g}, not 0 or 1")
+    return table, time, t0, int(level)
 
 
 def measure(path, period, periods, band_pct):
-    table, time, t0 = read_run(path)
+    table, time, t0, output_range = read_run(path)
 
     figures = []
     for name in OUTPUTS:
         values = table[name]
         try:
             final = final_value(time, values, period, periods)
+            check_floor(final, output_range)
             t_settle = settle_time(time, values, final, band_pct / 100)
         except MeasureError as error:
             raise MeasureError(f"{name}: {error}") from None
@@ -74,7 +91,7 @@ def measure(path, period, periods, band_pct):
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m measure.settle")
-    parser.add_argument("table", help="wrdata file with time, t0, iout0..iout3")
+    parser.add_argument("table", help="wrdata file with time, t0, range, iout0..iout3")
     parser.add_argument("--period", type=float, default=1e-6, help="ripple period in s (default 1e-6)")
     parser.add_argument("--periods", type=int, default=5, help="whole periods averaged for the final value")
     parser.add_argument("--band-pct", type=float, default=1.0, help="settle band in percent of the final value")

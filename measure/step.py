@@ -5,7 +5,7 @@ import argparse
 
 import numpy as np
 
-from measure.settle import OUTPUTS, final_value, read_run, settle_time, window_mean
+from measure.settle import OUTPUTS, check_floor, final_value, read_run, settle_time, window_mean
 from measure.table import MeasureError, print_figure, run
 
 
@@ -21,7 +21,7 @@ def largest(distances):
     return float(distances[np.argmax(np.abs(distances))])
 
 
-def step_figures(time, values, t0, period, periods, band_frac, surge):
+def step_figures(time, values, t0, output_range, period, periods, band_frac, surge):
     start_from = t0 - periods * period
     if start_from < time[0]:
         raise MeasureError(f"fewer than {periods} ripple periods before the step")
@@ -29,6 +29,7 @@ def step_figures(time, values, t0, period, periods, band_frac, surge):
     final = final_value(time, values, period, periods)
     if final <= 0:
         raise MeasureError("final current not positive (sunk current is positive)")
+    check_floor(final, output_range)
 
     after = time >= t0
     distances = beyond(values[after], min(start, final), max(start, final))
@@ -44,14 +45,15 @@ def step_figures(time, values, t0, period, periods, band_frac, surge):
 
 
 def measure(path, period, periods, band_pct, surge):
-    table, time, t0 = read_run(path)
+    table, time, t0, output_range = read_run(path)
     if not time[0] < t0 < time[-1]:
         raise MeasureError("step time lies outside the run")
 
     figures = []
     for name in OUTPUTS:
         try:
-            figures.append(step_figures(time, table[name], t0, period, periods, band_pct / 100, surge))
+            figures.append(step_figures(time, table[name], t0, output_range, period, periods,
+                                        band_pct / 100, surge))
         except MeasureError as error:
             raise MeasureError(f"{name}: {error}") from None
     return figures
@@ -59,7 +61,7 @@ def measure(path, period, periods, band_pct, surge):
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m measure.step")
-    parser.add_argument("table", help="wrdata file with time, t0, iout0..iout3")
+    parser.add_argument("table", help="wrdata file with time, t0, range, iout0..iout3")
     parser.add_argument("--period", type=float, default=1e-6, help="ripple period in s (default 1e-6)")
     parser.add_argument("--periods", type=int, default=5, help="whole periods averaged for each mean")
     parser.add_argument("--band-pct", type=float, default=1.0, help="settle band in percent of the final value")

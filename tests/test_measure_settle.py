@@ -19,6 +19,33 @@ def test_four_waveforms(cases, measure_tool):
     assert ripple == pytest.approx(3.3771, abs=0.005)
 
 
+def test_dead_output_fails(cases, measure_tool):
+    # a steady 0.16 nA, the power-down leakage, beside three working outputs
+    result = measure_tool("settle", cases / "measure_settle_dead.txt")
+    assert result.returncode != 0
+    assert "iout2: final current 0.00016 uA, below 3 uA with range 0" in result.stderr
+    assert result.figures == []
+
+
+def test_late_output_gives_its_late_time(cases, measure_tool):
+    # output 1 leaks 0.16 nA until 6 us, then rises to 10 uA in 0.5 us
+    result = measure_tool("settle", cases / "measure_settle_late.txt")
+    assert result.returncode == 0, result.stderr
+    settled, late, low, below = result.values("settle_us")
+    assert settled == pytest.approx(np.log(50), abs=0.005)
+    assert late == pytest.approx(5 + 0.5 * np.log(100), abs=0.005)
+    assert low == pytest.approx(np.log(50), abs=0.005)
+    assert below == pytest.approx(0.5 * np.log(30), abs=0.005)
+
+
+def test_floor_follows_the_range(cases, measure_tool):
+    # the 5 uA output of the late table holds 3 uA and fails 6 uA
+    result = measure_tool("settle", cases / "measure_settle_late_high.txt")
+    assert result.returncode != 0
+    assert "iout2: final current 5 uA, below 6 uA with range 1" in result.stderr
+    assert result.figures == []
+
+
 def test_mean_is_time_weighted():
     # a ramp sampled unevenly averages to its midpoint only when weighted by time
     time = np.concatenate((np.linspace(0, 1, 41), np.linspace(1.25, 2, 4)))
@@ -54,6 +81,32 @@ def test_varying_t0_fails(cases, measure_tool, corrupt):
     result = measure_tool("settle", path)
     assert result.returncode != 0
     assert "t0 column is not constant" in result.stderr
+
+
+def test_missing_range_fails(cases, measure_tool, corrupt):
+    result = measure_tool("settle", corrupt(cases / "measure_settle_four.txt", "range", "rank"))
+    assert result.returncode != 0
+    assert "missing column range" in result.stderr and result.figures == []
+
+
+def test_varying_range_fails(cases, measure_tool, corrupt):
+    path = corrupt(cases / "measure_settle_late_high.txt", "1.00000000e+00", "0.00000000e+00")
+    result = measure_tool("settle", path)
+    assert result.returncode != 0
+    assert "range column is not constant" in result.stderr and result.figures == []
+
+
+@pytest.mark.parametrize("level", ["5.00000000e-01", "2.00000000e+00", "-1.00000000e+00"])
+def test_range_other_than_0_or_1_fails(cases, tmp_path, measure_tool, level):
+    lines = (cases / "measure_settle_short.txt").read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[2] = level
+    path = tmp_path / "range.txt"
+    path.write_text("\n".join([lines[0]] + ["  ".join(row) for row in rows]) + "\n")
+    result = measure_tool("settle", path, "--period", "0.5e-6")
+    assert result.returncode != 0
+    assert "not 0 or 1" in result.stderr and result.figures == []
 
 
 @pytest.mark.parametrize("old, new", [

@@ -33,9 +33,9 @@ def stepped(time, start, final, after):
     return np.where(time <= T0, start, final + after)
 
 
-def table(tmp_path, outputs, name="step.txt"):
+def table(tmp_path, outputs, name="step.txt", output_range=0):
     time = grid()
-    columns = {"time": time, "t0": np.full_like(time, T0)}
+    columns = {"time": time, "t0": np.full_like(time, T0), "range": np.full_like(time, output_range)}
     for k, make in enumerate(outputs):
         columns[f"iout{k}"] = make(time)
     return write(tmp_path / name, columns)
@@ -130,6 +130,7 @@ def test_unsettled_output_fails(tmp_path, measure_tool):
 
 @pytest.mark.parametrize("old, new, message", [
     ("t0", "tx", "missing column t0"),
+    ("range", "rank", "missing column range"),
     ("iout3", "iout4", "missing column iout3"),
     (" 1.0000000000e-05", " 1.000000000O0e-05", "non-numeric"),
     (" 1.0000000000e-05", " inf", "NaN or infinite"),
@@ -138,6 +139,21 @@ def test_garbled_input_fails(tmp_path, measure_tool, corrupt, old, new, message)
     result = measure_tool("step", corrupt(table(tmp_path, [plain] * 4), old, new))
     assert result.returncode != 0
     assert message in result.stderr and result.figures == []
+
+
+def test_final_under_the_floor_fails(tmp_path, measure_tool):
+    # 10 to 5 uA holds the floor of range 0 and fails that of range 1
+    def halved(time):
+        return stepped(time, 10e-6, 5e-6, 5e-6 * np.exp(-np.clip(time - T0, 0, None) / 0.5e-6))
+
+    outputs = [plain, plain, plain, halved]
+    low = measure_tool("step", table(tmp_path, outputs, "low.txt"))
+    assert low.returncode == 0, low.stderr
+    assert low.values("final_ua")[3] == pytest.approx(5, abs=1e-6)
+
+    high = measure_tool("step", table(tmp_path, outputs, "high.txt", output_range=1))
+    assert high.returncode != 0
+    assert "iout3: final current 5 uA, below 6 uA with range 1" in high.stderr and high.figures == []
 
 
 def test_sign_flipped_current_fails(tmp_path, measure_tool):
