@@ -2,6 +2,7 @@
 # settle.py   start-up settle time of each output
 # ---------------------------------------------------------------
 import argparse
+import sys
 
 import numpy as np
 
@@ -11,6 +12,11 @@ OUTPUTS = ["iout0", "iout1", "iout2", "iout3"]
 
 # least final current of a working output, by range
 FLOOR = {0: 3e-6, 1: 6e-6}
+
+# A dead output is steady, so it would read as settled at once. It is given
+# the whole span of the run after t0 instead, a lower bound of its settle
+# time, and that span must be at least twice the 10 us start-up limit.
+LEAST_SPAN = 20e-6
 
 
 def window_mean(time, values, start, stop):
@@ -48,12 +54,8 @@ def settle_time(time, values, final, band_frac):
     return time[k] + fraction * (time[k + 1] - time[k])
 
 
-def check_floor(final, output_range):
-    # A dead output is steady and would otherwise read as settled at once.
-    floor = FLOOR[output_range]
-    if final < floor:
-        raise MeasureError(f"final current {1e6 * final:.4g} uA, below {1e6 * floor:.4g} uA "
-                           f"with range {output_range}, so it is not running")
+def is_running(final, output_range):
+    return final >= FLOOR[output_range]
 
 
 def read_run(path):
@@ -75,17 +77,27 @@ def read_run(path):
 
 def measure(path, period, periods, band_pct):
     table, time, t0, output_range = read_run(path)
+    span = time[-1] - t0
 
     figures = []
     for name in OUTPUTS:
         values = table[name]
         try:
             final = final_value(time, values, period, periods)
-            check_floor(final, output_range)
-            t_settle = settle_time(time, values, final, band_pct / 100)
+            if is_running(final, output_range):
+                figures.append(max(0.0, settle_time(time, values, final, band_pct / 100) - t0) * 1e6)
+                continue
+            floor = FLOOR[output_range]
+            if span < LEAST_SPAN:
+                raise MeasureError(f"final current {1e6 * final:.4g} uA, under {1e6 * floor:.4g} uA, "
+                                   f"and the run covers only {1e6 * span:.4g} us after t0, too short to "
+                                   f"bound a dead output")
         except MeasureError as error:
             raise MeasureError(f"{name}: {error}") from None
-        figures.append(max(0.0, t_settle - t0) * 1e6)
+        print(f"settle: {name}: final current {1e6 * final:.4g} uA, under {1e6 * floor:.4g} uA with range "
+              f"{output_range}, so it is not running; given the {1e6 * span:.4g} us that the run covers "
+              f"after t0", file=sys.stderr)
+        figures.append(span * 1e6)
     return figures
 
 

@@ -5,7 +5,7 @@ import argparse
 
 import numpy as np
 
-from measure.settle import OUTPUTS, check_floor, final_value, read_run, settle_time, window_mean
+from measure.settle import FLOOR, OUTPUTS, final_value, is_running, read_run, settle_time, window_mean
 from measure.table import MeasureError, print_figure, run
 
 
@@ -29,7 +29,9 @@ def step_figures(time, values, t0, output_range, period, periods, band_frac, sur
     final = final_value(time, values, period, periods)
     if final <= 0:
         raise MeasureError("final current not positive (sunk current is positive)")
-    check_floor(final, output_range)
+    if not is_running(final, output_range):
+        raise MeasureError(f"final current {1e6 * final:.4g} uA, below {1e6 * FLOOR[output_range]:.4g} uA "
+                           f"with range {output_range}, so it is not running")
 
     after = time >= t0
     distances = beyond(values[after], min(start, final), max(start, final))

@@ -19,11 +19,25 @@ def test_four_waveforms(cases, measure_tool):
     assert ripple == pytest.approx(3.3771, abs=0.005)
 
 
-def test_dead_output_fails(cases, measure_tool):
+def test_dead_output_gets_the_span(cases, measure_tool):
     # a steady 0.16 nA, the power-down leakage, beside three working outputs
     result = measure_tool("settle", cases / "measure_settle_dead.txt")
+    assert result.returncode == 0, result.stderr
+    above, below, dead, ripple = result.values("settle_us")
+    assert dead == pytest.approx(24.3, abs=1e-6)
+    assert above == pytest.approx(np.log(50), abs=0.005)
+    assert ripple == pytest.approx(3.3771, abs=0.005)
+    assert "iout2: final current 0.00016 uA, under 3 uA with range 0, so it is not running" in result.stderr
+
+
+def test_dead_output_in_a_short_run_fails(cases, tmp_path, measure_tool):
+    # 14 us after t0 is too short to stand for a dead output's settle time
+    lines = (cases / "measure_settle_dead.txt").read_text().splitlines()
+    path = tmp_path / "short_dead.txt"
+    path.write_text("\n".join(lines[:752]) + "\n")
+    result = measure_tool("settle", path)
     assert result.returncode != 0
-    assert "iout2: final current 0.00016 uA, below 3 uA with range 0" in result.stderr
+    assert "iout2" in result.stderr and "too short to bound a dead output" in result.stderr
     assert result.figures == []
 
 
@@ -41,9 +55,11 @@ def test_late_output_gives_its_late_time(cases, measure_tool):
 def test_floor_follows_the_range(cases, measure_tool):
     # the 5 uA output of the late table holds 3 uA and fails 6 uA
     result = measure_tool("settle", cases / "measure_settle_late_high.txt")
-    assert result.returncode != 0
-    assert "iout2: final current 5 uA, below 6 uA with range 1" in result.stderr
-    assert result.figures == []
+    assert result.returncode == 0, result.stderr
+    settled, late, low, below = result.values("settle_us")
+    assert low == pytest.approx(24.3, abs=1e-6)
+    assert late == pytest.approx(5 + 0.5 * np.log(100), abs=0.005)
+    assert "iout2: final current 5 uA, under 6 uA with range 1" in result.stderr
 
 
 def test_mean_is_time_weighted():

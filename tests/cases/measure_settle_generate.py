@@ -7,6 +7,7 @@ import numpy as np
 
 T0 = 1e-6
 STOP = 15.25e-6
+LONG_STOP = 25.3e-6    # long enough to bound a dead output
 STEP = 20e-9
 LATE = 6e-6
 LEAKAGE = 0.16e-9
@@ -46,8 +47,8 @@ def ramped(shape, t):
     return np.where(t < T0, shape(T0) * t / T0, shape(t))
 
 
-def write(path, outputs, output_range=0):
-    time = np.arange(round(STOP / STEP) + 1) * STEP
+def write(path, outputs, output_range=0, stop=STOP):
+    time = np.arange(round(stop / STEP) + 1) * STEP
     columns = {
         "time": time,
         "t0": np.full_like(time, T0),
@@ -66,10 +67,10 @@ if __name__ == "__main__":
     four = [lambda t: ramped(from_above, t), lambda t: ramped(from_below, t), before_t0,
             lambda t: ramped(with_ripple, t)]
     write(folder / "measure_settle_four.txt", four)
-    write(folder / "measure_settle_dead.txt", four[:2] + [dead] + four[3:])
+    write(folder / "measure_settle_dead.txt", four[:2] + [dead] + four[3:], stop=LONG_STOP)
 
     # a 5 uA output holds the floor of range 0 and fails that of range 1
     late = [lambda t: ramped(from_above, t), starts_late, lambda t: ramped(half_from_above, t),
             lambda t: ramped(from_below, t)]
     write(folder / "measure_settle_late.txt", late)
-    write(folder / "measure_settle_late_high.txt", late, output_range=1)
+    write(folder / "measure_settle_late_high.txt", late, output_range=1, stop=LONG_STOP)
