@@ -78,17 +78,17 @@ both ranges.
 M1 (80/2) carries the current of the pfet leg into Y. The follower M2, an
 nfet_01v8_lvt of 40/1 in an isolated p-well tied to X, sets X = Y - Vgs2 and
 drives R, and its drain D takes the current of a second pfet leg. Both pfet
-legs are unit legs, a 40/2 mirror device under a 40/1 cascode. Their gates
+legs are unit legs, a 40/2 mirror device under a 40/0.8 cascode. Their gates
 VPB and VPC are set from D by an nfet follower, which sits in an isolated
-p-well tied to its source, and a 47 kohm resistor Rb that carries a copy of
+p-well tied to its source, and a 45 kohm resistor Rb that carries a copy of
 half of M1's current. D therefore sits about 0.55 V above VPB, which leaves
 M2 room to run at 1.62 V with the high pfet_01v8 threshold.
 
 The core has two feedback loops. The main loop (Y, M2, X, M1) is
-compensated by 9.8 pF on Y and crosses unity at 1.92 MHz at tt (1.09 to
+compensated by 9.8 pF on Y and crosses unity at 1.93 MHz at tt (1.10 to
 3.27 MHz over the corners). The follower loop (D, follower, VPB, the pfet
 leg into D) is compensated by 7.2 pF from D to VDD in series with 7.4 kohm,
-and crosses unity at 2.40 MHz at tt (1.50 to 3.56 MHz). These crossovers
+and crosses unity at 2.47 MHz at tt (1.54 to 3.68 MHz). These crossovers
 come from the loop bench of the run named in section 9.
 
 3.2 Trim DAC
@@ -96,7 +96,7 @@ come from the loop bench of the run named in section 9.
 
 The trim DAC sets ITRIM = I (0.76 + 0.03 code). Code 8 is nominal, code 0
 gives -24% and code 15 gives +21%. Every leg is built of one unit, a
-9.53/2 pfet mirror device under a 9.53/1 cascode, which carries 24% of the
+9.53/2 pfet mirror device under a 9.53/0.8 cascode, which carries 24% of the
 core current. The 24% leg is one unit, and the 12, 6 and 3% legs are series
 stacks of 2, 4 and 8 units, because a narrow pfet_01v8 does not scale with
 width. The fixed 76% leg is three units in parallel with a stack of six
@@ -121,10 +121,10 @@ bench of the run named in section 9.
      - 15
    * - IOUT (uA)
      - 7.606
-     - 8.794
-     - 9.699
-     - 10.006
-     - 10.311
+     - 8.793
+     - 9.698
+     - 10.007
+     - 10.312
      - 11.194
      - 12.099
 
@@ -236,21 +236,33 @@ their schematics. Every figure comes from the run named in section 9.
      - extracted
    * - Output change over 1.62 to 1.98 V, codes 0, 8, 15
      - at most 2 %
-     - 0.011
-     - 0.016
+     - 0.014
+     - 0.019
      - ff_hot, code 8
      - extracted
    * - Supply sensitivity at 1 MHz, codes 0, 8, 15
      - at most 10 %/V
-     - 3.82 to 4.05
-     - 5.29
+     - 3.77 to 3.98
+     - 5.27
      - ff_hot_rhigh, code 15
+     - extracted
+   * - Supply sensitivity, 10 kHz to 100 MHz, codes 0, 8, 15 (own row)
+     - at most 10 %/V
+     - 4.74 to 5.03
+     - 5.43
+     - ff_hot, code 15
      - extracted
    * - Start-up, 1 us and 1 ms ramps, -20 and 85 C
      - at most 10 us
      - 4.82
-     - 6.00
+     - 6.01
      - ff_hot_rhigh, 1 us, 85 C
+     - extracted
+   * - Start-up lines' current after release, -20 and 85 C (own row)
+     - at most 10 nA
+     - 0.004 to 0.013
+     - 0.013
+     - tt, 1 us, 85 C
      - extracted
    * - Output noise at 100 kHz (.noise estimate)
      - at most 10 pA/rtHz
@@ -276,16 +288,16 @@ their schematics. Every figure comes from the run named in section 9.
      - 0.117
      - ff_hot
      - extracted
-   * - Core phase margin, both loops
+   * - Core phase margin, main and follower loops
      - at least 45 deg
-     - 73.7 and 76.9
-     - 65.4
+     - 75.8 and 74.3
+     - 66.2
      - ff_hot, follower loop
      - extracted
    * - Least working supply, codes 0, 8 and 15 (own row)
      - at most 1.52 V
-     - 1.36
-     - 1.50
+     - 1.34
+     - 1.48
      - ss_cold_rlow
      - extracted
    * - Model against transistors, worst output, both ranges
@@ -320,9 +332,9 @@ their schematics. Every figure comes from the run named in section 9.
      - extracted distribution
    * - Core and start-up drawn alone, start-up
      - at most 10 us
-     - 4.67
-     - 6.03
-     - ff_hot_rhigh, 1 us, -20 C
+     - 4.63
+     - 5.79
+     - ff_hot_rhigh, 1 us, 85 C
      - extracted core and start-up
 
 4.1 Trim code change while running
@@ -392,8 +404,12 @@ before the power-down and second-range devices.
 4.2 Supply sensitivity against frequency
 ----------------------------------------
 
-The specification bounds the supply sensitivity at 1 MHz. Over 1 kHz to
-300 MHz it peaks near the crossover of the core's main loop, between 1.2
+The specification bounds the supply sensitivity at 1 MHz, and the
+project's row supply_sensitivity_band bounds it over 10 kHz to 100 MHz at
+codes 0, 8 and 15 (section 4). In the run named in section 9 that row's
+worst figure is 5.43 %/V at ff_hot and code 15. The figures below come from
+an earlier run, named at the end of this section. Over 1 kHz to
+300 MHz the sensitivity peaks near the crossover of the core's main loop, between 1.2
 and 3.0 MHz, and stays below 5.3 %/V at every corner. It falls to a notch
 between 40 and 67 MHz and rises again to 2.2 to 4.3 %/V at 300 MHz, the end
 of the sweep. The peak of the worst output at each corner is listed below, with
@@ -612,9 +628,9 @@ starts from PD held high through the supply ramp.
      - Worst at
    * - Supply current with PD high, code 15, RANGE high (pd_supply)
      - at most 20 nA
-     - 0.59
-     - 1.22
-     - ff_hot
+     - 0.75
+     - 1.00
+     - ss_cold_rlow
    * - Current into each output with PD high (pd_output)
      - at most 1 nA
      - 0.17
@@ -622,8 +638,8 @@ starts from PD held high through the supply ramp.
      - ff_hot_rhigh
    * - Wake from PD falling, -20 and 85 C, both ranges (pd_wake)
      - at most 10 us
-     - 5.35 to 6.05
-     - 7.58
+     - 5.33 to 6.05
+     - 7.63
      - ss_cold, 85 C, RANGE low
    * - Output with RANGE high over RANGE low (range_ratio)
      - 1.96 to 2.04
@@ -652,16 +668,22 @@ starts from PD held high through the supply ramp.
      - ff_hot_rhigh (24.68 at ss_cold_rlow)
    * - Start-up with RANGE high, both ramps, -20 and 85 C (range_startup)
      - at most 10 us
-     - 4.58
-     - 5.73
+     - 4.57
+     - 5.74
      - ff_hot_rhigh, 1 us, 85 C
+   * - Each second cascode gate against VNC at the end of every start-up
+       and wake, RANGE high (range_gate_gap)
+     - at most 10 mV
+     - 0.0008
+     - 0.0014
+     - ss_cold, 85 C, wake
 
 The range ratio is 2.000 within the printed digits on the extracted
 distribution too, because each second pair is drawn as a copy of the first
 pair, in the same point-symmetric pattern and under the same plate. Their
-mismatch is held by range_mismatch instead. With RANGE high each second
-cascode gate stays within 0.007 mV of VNC at the end of every wake,
-start-up and VCO run, against a bound of 10 mV. The RANGE-high VCO load has
+mismatch is held by range_mismatch instead. The gate gap is printed as a
+magnitude, and the VCO runs with RANGE high, which print it without a row,
+give at most 0.007 mV. The RANGE-high VCO load has
 input devices of twice the width (32/8), which keep IOUT at 0.576 V at
 ss_cold_rlow with 24.7 uA.
 
@@ -827,7 +849,7 @@ ring on VDD. The power-down pull-ups of VPB and VPC sit in the mirror's
 n-well.
 
 The trim DAC is one array of unit devices in two bands, each a row of 13
-mirror devices (9.53/2) under a row of their cascodes (9.53/1). Every leg
+mirror devices (9.53/2) under a row of their cascodes (9.53/0.8). Every leg
 is split in halves mirrored about the centre column, which holds the 24%
 unit in one band and the odd fixed unit in the other. The order of the
 lower band is 0 0 0 0 1 1 3 1 1 0 0 0 0 and of the upper band
@@ -893,7 +915,7 @@ below.
      - Worst figure
    * - signoff/bias_core.toml (core and start-up)
      - core_startup, start-up at every corner, both ramps, -20 and 85 C
-     - 6.03 us at ff_hot_rhigh, 1 us ramp, -20 C (at most 10 us)
+     - 5.79 us at ff_hot_rhigh, 1 us ramp, 85 C (at most 10 us)
    * - signoff/bias_trim.toml
      - trim_iout, each output after the trim search at 27 C
      - 9.91 uA at ff_hot_rhigh (9.5 to 10.5 uA)
@@ -929,6 +951,13 @@ They are listed below with the reason.
        review, section 6), so the extracted core is not known to be the
        worse case. A run with the junctions added at the bench comes with
        the top cell.
+   * - Saturation margins
+     - Not a row of the sign-off. ``make margins`` on the extracted blocks
+       at the five corners and codes 0, 8 and 15 gives at least 0.109 V in
+       the core (MS at ss_cold_rlow), 0.116 V in the trim DAC (the ICAS
+       unit at ff_hot) and 0.106 V in the distribution (the reference's
+       bottom device at ff_hot_rhigh, code 15), on the commit of the run
+       named in section 9.
    * - Top cell and wiring between the blocks
      - Not drawn yet. The blocks are joined in the netlist of dapple_bias,
        without the capacitance of the routes between them.
@@ -936,9 +965,9 @@ They are listed below with the reason.
      - Not checked until the top cell is drawn. Capacitance from VDD to X
        moves the supply sensitivity (design review, section 6).
 
-Six planted faults are built, each a patch applied to a copy of the
-project, and each must turn a passing item into a failing one. Five are
-faults of the sign-off, and the sixth is applied by the centroid test,
+Seven planted faults are built, each a patch applied to a copy of the
+project, and each must turn a passing item into a failing one. Six are
+faults of the sign-off, and the seventh is applied by the centroid test,
 because LVS cannot see it. A fault in
 a drawn block patches its layout too, because the macro simulates the
 block's extraction. They are listed below.
@@ -964,6 +993,12 @@ block's extraction. They are listed below.
        schematic and the layout, so the pull-up fights the N pull-down in
        power-down
      - pd_supply, 182 to 511 nA over the corners against 20 nA
+   * - start-up kick disabled
+     - the gates of the start-up's kick, seed and drain devices on VSS
+       instead of N, in the schematic and the layout, so the core never
+       leaves its zero-current state
+     - core_startup of bias_core, every output dead at every corner; each
+       is given the 50 to 232 us that its run covers after the ramp
    * - mirror finger on the other leg
      - the drain strip of the last finger of the upper pfet mirror row
        drawn on the leg into D, with its end dummy
@@ -987,18 +1022,21 @@ model's own trimmed current is judged as a row.
 9 Revision
 ==========
 
-This revision repairs the drawn leaves. Every device and wire on the core's
-nodes X and Y stands under CY or under a VSS shield, the distribution's
-second range is centred on the reference and its outputs leave the array on
-tracks of their own, supply and output vias carry two cuts, and a test
-holds every matched leg's centroid on its reference's. The figures of
-sections 3, 4, 5, 7 and 8 come from ``make signoff JOBS=5`` of 2026-12-25
-on commit 110a18a, which ran ``signoff run`` on signoff/bias_core.toml,
-signoff/bias_trim.toml, signoff/bias_distribution.toml and
-signoff/dapple_bias.toml, and all four ended SIGNOFF PASS. Sections 4.1 to
-4.4, 5.1 and 6.2, the noise with RANGE high in section 5, and the fixed-leg
-fault's model_agreement in section 8 name their own runs, made on earlier
-netlists and not repeated for this revision. Those of sections 4.1, 4.2,
-5.1 and 6.2 and of the noise with RANGE high were made before the trim DAC
-and the distribution were drawn, and those of sections 4.3 and 4.4 and of
-the fixed-leg fault on the drawn blocks before this repair.
+This revision gives every device of the core, the trim DAC and the
+distribution at least 0.1 V above its saturation voltage at all five
+corners on the extracted blocks, through pfet cascodes of 0.8 um in the
+core and the trim DAC and a 45 kohm Rb. It also adds the project rows
+supply_sensitivity_band, range_gate_gap and startup_release, and a settling
+measure that fails a dead output, with a planted fault that disables the
+start-up. The figures of sections 3.1, 3.2, 4, 5, 7 and 8 come from ``make
+signoff JOBS=8`` of 2026-12-26 on commit 5b1a6ab, which ran ``signoff run``
+on signoff/bias_core.toml, signoff/bias_trim.toml,
+signoff/bias_distribution.toml and signoff/dapple_bias.toml, and all four
+ended SIGNOFF PASS. The margins of section 8 come from ``make margins
+JOBS=8`` on the same commit. Sections 4.1 to 4.4, 5.1 and 6.2, the noise
+with RANGE high in section 5, and the fixed-leg fault's model_agreement in
+section 8 name their own runs, made on earlier netlists and not repeated
+for this revision. Those of sections 4.1, 4.2, 5.1 and 6.2 and of the noise
+with RANGE high were made before the trim DAC and the distribution were
+drawn, and those of sections 4.3 and 4.4 and of the fixed-leg fault before
+the cascodes were shortened.

@@ -541,3 +541,74 @@ One intermediate arrangement, with C_f's edge just outside the array and
 the MID links outside C_f, failed LVS. Its cause was not found, and the
 arrangement was dropped for the one with the plates carried on over the
 outlets and links, which matches.
+
+44 Saturation margin at ff_hot and on the extracted core
+========================================================
+
+``make margins`` ran only ss_cold_rlow and ff_hot_rhigh on the schematic.
+At ff_hot the schematic gave 95.4 mV for the core's mirror device into D
+and 96.5 mV for the trim DAC's ICAS unit. The margins now come from the
+extracted blocks at all five corners, read by their nets from ngspice's
+device table. Before any cell changed (commit 3abc02d, with the cells of
+f681d9a) they gave 100.5 mV for the mirror at ff_hot, 101.7 mV for the ICAS
+unit, and 98.1 mV for MS at ss_cold_rlow. The extracted Rb, four 25 um
+segments with their heads, drops 232.9 mV against 225.4 mV on the
+schematic, so VPC sits 7.7 mV lower.
+
+Every pfet mirror device runs at a Vds of |Vgs| of the mirror, less |Vgs|
+of its cascode, plus the drop across Rb, about 0.23 V at every corner,
+while its Vdsat grows to 0.133 V at ff_hot. The drop across Rb moves
+margin between the mirror (short at ff_hot) and MS, whose drain is VPC
+(short at ss_cold_rlow), so Rb alone cannot serve both. The pfet cascodes
+of the core and of every trim unit are now 0.8 um long instead of 1 um.
+Their lower |Vgs| gives each mirror device about 22 mV more at every corner,
+taken from the cascodes, whose least margin is 0.124 V (the core's cascode
+into Y at ss_cold_rlow). Rb is 94.8 um (four 23.7 um segments) instead of
+100 um, which gives MS 11 mV back. The unit width did not change, and code
+8 still gives 10.007 uA at tt.
+
+The table gives the least Vds - Vdsat of each block over codes 0, 8 and 15
+and the five corners, with the device that sets it, from ``make margins``
+before (commit 3abc02d) and after (commit 5b1a6ab) the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Block
+     - Before
+     - After
+   * - bias_core
+     - 98.1 mV, MS at ss_cold_rlow (mirror into D 100.5 mV at ff_hot)
+     - 108.9 mV, MS at ss_cold_rlow (mirror into D 114.2 mV at ff_hot)
+   * - bias_trim
+     - 101.7 mV, ICAS unit at ff_hot
+     - 115.9 mV, ICAS unit at ff_hot
+   * - bias_distribution
+     - 106.2 mV, reference bottom at ff_hot_rhigh, code 15
+     - 106.2 mV, reference bottom at ff_hot_rhigh, code 15
+
+45 A dead core that voided its runs
+===================================
+
+The settling measure first failed a dead output by exiting with an error.
+With the start-up's kick, seed and drain gated by VSS, every core_startup
+run then gave no value, and the sign-off counted that as a run that could
+not be judged rather than as a failing row, so the planted fault was not
+caught (``signoff run signoff/bias_core.toml -j 3`` on commit cf38635). A
+dead output is now given the whole span of its run after t0, a lower bound
+of its settle time, and the measure fails if that span is under 20 us,
+twice the 10 us limit of every settle row. Under the fault every output
+reads 50 to 232 us at every corner, and core_startup fails.
+
+46 Supply sweep points left by a transient fallback
+===================================================
+
+After the cascodes were shortened, supply_change read 0.23 % at ss_cold
+and code 8, against 0.016 % before. Two points of the DC sweep, at 1.56 and
+1.71 V, had failed their Newton iterations from the point before, and
+ngspice went through gmin and source stepping to a transient operating
+point, which left the outputs 0.1 and 0.2 % off the curve. The same deck
+run without the sign-off's start-up file gave 0.011 %. The sweep now allows 500 iterations a point (itl2), and every
+point converges from the one before: 0.011 % there and 0.019 % at worst
+(ff_hot, code 8, commit 5b1a6ab).

@@ -596,13 +596,15 @@ that will answer them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 8 30 40
+   :widths: 5 20 8 28 39
 
-   * - Failing case
+   * - #
+     - Failing case
      - Severity
      - Fix
      - Run and figure
-   * - The gap between CY and CD runs across M2 and the follower. CD's
+   * - 30
+     - The gap between CY and CD runs across M2 and the follower. CD's
        bottom plate DZ carries the supply ripple, and the extraction gave
        X to DZ 5.07 fF and Y to DZ 9.76 fF.
      - major
@@ -612,46 +614,66 @@ that will answer them.
      - Run of section 12: X to DZ under 0.002 fF and Y to DZ 0.26 fF,
        supply_sensitivity at most 5.29 %/V at codes 0, 8 and 15 and every
        corner.
-   * - Output 3's route runs over VNC (11.6 fF against 1.6 fF for the
+   * - 31
+     - Output 3's route runs over VNC (11.6 fF against 1.6 fF for the
        other outputs), so the outputs part above 100 MHz.
      - major
      - Each output leaves the array on its own track between VSS tracks,
        clear of ICAS, VNB and the MID nets (design notes, section 35). The
-       project row supply_sensitivity_band is open.
+       project row supply_sensitivity_band judges all four outputs over
+       10 kHz to 100 MHz at codes 0, 8 and 15 on the leaves. Its run on the
+       extracted top comes with the top cell (signoff/pending).
      - Run of section 12: every output couples 1.22 to 1.27 fF to ICAS.
-       The band row and the sweep of all four outputs to 300 MHz at every
-       corner are not built yet (signoff/pending).
-   * - Datasheet figures made on older netlists.
+       Run of section 13: supply_sensitivity_band at most 5.43 %/V (ff_hot,
+       code 15), with the four outputs within 0.01 %/V of each other.
+   * - 32
+     - Datasheet figures made on older netlists.
      - serious
      - Open. The datasheet runs are to be regenerated on the final
        netlists with the release.
      - Not run yet. Datasheet, section 9, names the sections whose runs
        predate the drawn blocks.
-   * - No check sees a broken matching pattern.
+   * - 33
+     - No check sees a broken matching pattern.
      - major
      - The centroid test reads the built GDS and holds each matched leg's
        centroid on its reference's.
      - Run of section 12: 48 checks within 5 nm. A planted swap of one Y
        and one D mirror finger, which LVS matches, moves the leg into D by
        3.4 um in x and 7.1 um in y and fails the test.
-   * - The settling measure cannot see a dead output.
+   * - 34
+     - The settling measure cannot see a dead output.
      - major
-     - Open, with the start-up and wake rows.
-     - Not run yet.
-   * - Saturation margin under 0.1 V at ff_hot.
+     - An output under 3 uA (6 uA with RANGE high) at the end of its run is
+       dead, and is given the span of its run after t0, at least 20 us, so
+       its row fails. Each deck writes its range beside t0 (design notes,
+       section 45).
+     - Known-answer tests of the measure in pytest. Run of section 13: the
+       planted kick fault leaves every output dead and core_startup reads
+       50 to 232 us, so the fault is caught.
+   * - 35
+     - Saturation margin under 0.1 V at ff_hot.
      - minor
-     - Open, with the margins record at five corners.
-     - Not run yet.
-   * - Printed bounds that no row judges (gate_gap_mv, release_na).
+     - The pfet cascodes of the core and the trim DAC are 0.8 um long and
+       Rb is 94.8 um, and ``make margins`` reads the extracted blocks at all
+       five corners (design notes, section 44).
+     - Run of section 13: at least 108.9 mV in the core, 115.9 mV in the
+       trim DAC and 106.2 mV in the distribution.
+   * - 36
+     - Printed bounds that no row judges (gate_gap_mv, release_na).
      - minor
-     - Open. The project rows range_gate_gap and startup_release are
-       planned (architecture, section 9).
-     - Not built yet (signoff/pending).
-   * - The model's block runs are a second bench system.
+     - The project rows range_gate_gap (start-up bench),
+       range_gate_gap_wake (wake bench) and startup_release judge them,
+       since a row names one figure.
+     - Run of section 13: gate gap at most 0.0012 mV after start-up and
+       0.0014 mV after wake, release current at most 0.013 nA.
+   * - 37
+     - The model's block runs are a second bench system.
      - major
-     - Open, with the model's block decks.
+     - Open, for the model's block decks.
      - Not run yet.
-   * - The second range sits 24.5 um off the reference's centroid, and the
+   * - 38
+     - The second range sits 24.5 um off the reference's centroid, and the
        trim legs differ by 25.3 um in y.
      - minor
      - The second range's rows stand one above and one below the first
@@ -661,11 +683,13 @@ that will answer them.
        reference in x and y. Trim legs at 12.66 um above or below the
        array's centre, 0.005 LSB at most for a switched leg at 0.5% per
        100 um.
-   * - "The extracted core is the pessimistic case" rests on one point.
+   * - 39
+     - "The extracted core is the pessimistic case" rests on one point.
      - minor
      - Open, with the top cell's psrr run with the junction estimates.
      - Not run yet.
-   * - Single cuts, a fault that is a redesign, and wording.
+   * - 40
+     - Single cuts, a fault that is a redesign, and wording.
      - minor
      - Supply ties and output paths carry two cuts for each via. The
        short output bottom fault is one value in the schematic and one in
@@ -683,22 +707,29 @@ reading, hand calculation and the GDS. The table gives its eight findings.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 8 30 40
+   :widths: 5 20 8 28 39
 
-   * - Failing case
+   * - #
+     - Failing case
      - Severity
      - Fix
      - Run and figure
-   * - A function-band floor on settling rejects working outputs at 85 C.
+   * - 41
+     - A function-band floor on settling rejects working outputs at 85 C.
      - serious
-     - Open. The floor is to be 3 uA (6 uA with RANGE high).
-     - Not run yet.
-   * - A sensitivity row to 300 MHz cannot be met by any layout.
+     - The floor is 3 uA (6 uA with RANGE high), from the range that each
+       deck writes into its table.
+     - Run of section 13: the least working output at the end of a
+       start-up or wake run is 7.33 uA (14.65 uA with RANGE high), at
+       ff_hot_rhigh and 85 C, and every start-up and wake row is met.
+   * - 42
+     - A sensitivity row to 300 MHz cannot be met by any layout.
      - serious
-     - Open. The band row is to end at 100 MHz and to be judged on the
-       leaves and on the extracted top.
-     - Not built yet (signoff/pending).
-   * - Clearing the CY and CD gap off M2 takes the start-up's window.
+     - The band row ends at 100 MHz. It is judged on the leaves, and its
+       run on the extracted top comes with the top cell (signoff/pending).
+     - Run of section 13: at most 5.43 %/V on the leaves.
+   * - 43
+     - Clearing the CY and CD gap off M2 takes the start-up's window.
      - major
      - CY, CD, M2 and the window were planned together, with CY and CD
        unchanged (design notes, section 32).
@@ -706,29 +737,37 @@ reading, hand calculation and the GDS. The table gives its eight findings.
        under CY. A trial assembly of the core and the start-up, without
        top-level routes, took 9,773 um2 and was clean in KLayout's deck and
        Magic's full DRC. The top cell is open.
-   * - range_gate_gap is read as a unit error by the sign-off.
+   * - 44
+     - range_gate_gap is read as a unit error by the sign-off.
      - major
-     - Open, with the row.
-     - Not built yet.
-   * - Splitting the layout script breaks every layout fault patch.
+     - The start-up and wake benches declare gate_gap_mv as printed, and
+       print it as a magnitude.
+     - Run of section 13: both rows met at every corner.
+   * - 45
+     - Splitting the layout script breaks every layout fault patch.
      - major
      - The split came first, and every patch was rewritten against the
        file of its cell (design notes, section 38).
      - Run of section 12: the five faults of the four configurations
        caught.
-   * - startup_release named the supply current, which the pull-up sets by
+   * - 46
+     - startup_release named the supply current, which the pull-up sets by
        design.
      - major
-     - Open. The row is to read the kick, seed and drain lines.
-     - Not built yet.
-   * - A centroid test on build/gds runs before the GDS exists.
+     - The row reads release_na, the current in the kick, seed and drain
+       lines over the last five ripple periods of the start-up run.
+     - Run of section 13: at most 0.013 nA at every corner, both ramps,
+       -20 and 85 C.
+   * - 47
+     - A centroid test on build/gds runs before the GDS exists.
      - minor
      - The test builds the clean and the patched GDS into a temporary
        folder.
      - pytest on a clean clone, in CI.
-   * - The model refactor had no fixed baseline.
+   * - 48
+     - The model refactor had no fixed baseline.
      - minor
-     - Open, with the model's block decks.
+     - Open, for the model's block decks.
      - Not run yet.
 
 12 Runs of the repaired leaves
@@ -746,3 +785,15 @@ the start-up from a scratch script on commit e17a848, which was not kept.
 The centroid test ran with the rest of pytest in ``bash .ci/run`` on a clean
 clone of commit 0fcdb51, which passed with 310 tests and all four
 configurations at SIGNOFF PASS.
+
+13 Runs of the start-up, wake and ripple rows
+=============================================
+
+The figures of sections 10 and 11 marked for this section come from ``make
+signoff JOBS=8`` of 2026-12-26 on commit 5b1a6ab, which ran
+signoff/bias_core.toml (with the kick fault), signoff/bias_trim.toml,
+signoff/bias_distribution.toml and signoff/dapple_bias.toml, and all four
+ended SIGNOFF PASS. The margins come from ``make margins JOBS=8`` on commit 5b1a6ab.
+Findings 32, 37, 39 and 48, and the top cell's part of findings 31, 40, 42
+and 43, stay open for the model's block decks, the top cell and the
+datasheet of the release.

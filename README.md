@@ -47,44 +47,47 @@ from their layout, with their wiring capacitance. The model rows judge the
 error model, whose parameters come from block runs on the same extracted
 netlists. The three rows of one drawn block come from that block's own
 configuration, which simulates the block as extracted and the other blocks
-from their schematics. The figures come from `make signoff JOBS=5` of
-2026-12-25 on commit 110a18a, in which all four configurations ended
+from their schematics. The figures come from `make signoff JOBS=8` of
+2026-12-26 on commit 5b1a6ab, in which all four configurations ended
 SIGNOFF PASS.
 
 | Row | Limit | Typical | Worst | Where | Netlist |
 |---|---|---|---|---|---|
 | iout_trimmed | 9.5 to 10.5 uA | 10.01 | 9.88 | ff_hot_rhigh | extracted |
-| supply_change | at most 2 % | 0.011 | 0.016 | ff_hot, code 8 | extracted |
-| supply_sensitivity | at most 10 %/V | 4.05 | 5.29 | ff_hot_rhigh | extracted |
-| startup | at most 10 us | 4.82 | 6.00 | ff_hot_rhigh, 1 us ramp, 85 C | extracted |
+| supply_change | at most 2 % | 0.014 | 0.019 | ff_hot, code 8 | extracted |
+| supply_sensitivity | at most 10 %/V | 3.98 | 5.27 | ff_hot_rhigh | extracted |
+| startup | at most 10 us | 4.82 | 6.01 | ff_hot_rhigh, 1 us ramp, 85 C | extracted |
 | noise | at most 10 pA/rtHz | 4.13 | 4.68 | ss_cold_rlow | extracted |
 | mismatch | sigma at most 1.5 % | 0.35 | 0.35 | tt, 30 samples | extracted |
 | quiescent | at most 60 uA | 39.6 | 39.6 | tt, code 15 | extracted |
 | function_typical | 9.5 to 10.5 uA | 10.01 | 10.01 | tt | extracted |
 | function_corners | 7.85 to 13.8 uA | 10.01 | 8.37 | ff_hot_rhigh | extracted |
 | compliance | at most 2 % | 0.048 | 0.117 | ff_hot | extracted |
-| core_stability | at least 45 deg | 73.7 | 65.4 | ff_hot, follower loop | extracted |
+| core_stability | at least 45 deg | 74.3 | 66.2 | ff_hot, follower loop | extracted |
 | model_agreement (model) | at most 2 % | 0.031 | 0.105 | ff_hot | model and extracted |
-| core_startup (drawn core) | at most 10 us | 4.67 | 6.03 | ff_hot_rhigh, 1 us ramp, -20 C | extracted core and start-up |
+| core_startup (drawn core) | at most 10 us | 4.63 | 5.79 | ff_hot_rhigh, 1 us ramp, 85 C | extracted core and start-up |
 | trim_iout (drawn trim DAC) | 9.5 to 10.5 uA | 10.01 | 9.91 | ff_hot_rhigh | extracted trim DAC |
 | distribution_mismatch (drawn distribution) | sigma at most 1.5 % | 0.34 | 0.34 | tt, 30 samples | extracted distribution |
-| supply_headroom (own row) | at most 1.52 V | 1.36 | 1.50 | ss_cold_rlow, code 15 | extracted |
+| supply_headroom (own row) | at most 1.52 V | 1.34 | 1.48 | ss_cold_rlow, codes 0, 8 and 15 | extracted |
 | model_trimmed (own row, model) | 9.5 to 10.5 uA | 10.01 | 9.88 | ff_hot_rhigh | model on extracted block runs |
-| pd_supply (own row) | at most 20 nA | 0.59 | 1.22 | ff_hot, code 15, RANGE high | extracted |
+| pd_supply (own row) | at most 20 nA | 0.75 | 1.00 | ss_cold_rlow, code 15, RANGE high | extracted |
 | pd_output (own row) | at most 1 nA | 0.17 | 0.18 | ff_hot_rhigh | extracted |
-| pd_wake (own row) | at most 10 us | 6.05 | 7.58 | ss_cold, 85 C, RANGE low | extracted |
+| pd_wake (own row) | at most 10 us | 6.05 | 7.63 | ss_cold, 85 C, RANGE low | extracted |
 | range_ratio (own row) | 1.96 to 2.04 | 2.000 | 2.000 | every corner | extracted |
 | range_compliance (own row) | at most 2 % | 0.048 | 0.117 | ff_hot | extracted |
 | range_mismatch (own row) | sigma at most 1.5 % | 0.33 | 0.33 | tt, 30 samples | extracted |
 | range_function_typical (own row) | 19 to 21 uA | 20.02 | 20.02 | tt | extracted |
 | range_function_corners (own row) | 15.7 to 27.6 uA | 20.02 | 16.74 | ff_hot_rhigh | extracted |
-| range_startup (own row) | at most 10 us | 4.58 | 5.73 | ff_hot_rhigh, 1 us ramp, 85 C | extracted |
+| range_startup (own row) | at most 10 us | 4.57 | 5.74 | ff_hot_rhigh, 1 us ramp, 85 C | extracted |
+| supply_sensitivity_band (own row) | at most 10 %/V | 5.03 | 5.43 | ff_hot, code 15 | extracted |
+| range_gate_gap (own row, start-up) | at most 10 mV | 0.0005 | 0.0012 | ss_cold, 1 ms ramp, 85 C | extracted |
+| range_gate_gap_wake (own row) | at most 10 mV | 0.0008 | 0.0014 | ss_cold, 85 C | extracted |
+| startup_release (own row) | at most 10 nA | 0.013 | 0.013 | tt, 1 us ramp, 85 C | extracted |
 | vco_pushing (stretch) | at most 0.5 | 0.010 | 0.059 | ss_cold_rlow | extracted |
 
 Nothing of the specification that is built stands in signoff/pending. The
-list holds the top cell, with its own row and fault, which is not drawn
-yet, and three project rows of the plan that are not built yet
-(supply_sensitivity_band, range_gate_gap and startup_release).
+list holds the top cell, with its own rows and fault, which is not drawn
+yet.
 
 ## Sign-off
 
@@ -105,7 +108,9 @@ and the block's own row on its extraction inside the macro.
 bias_core.toml holds the start-up too. bias_core.toml and
 bias_distribution.toml each plant a layout fault that LVS must catch (a
 core mirror finger on the other leg, an output's bottom gates on the
-reference's gate bar). bias_trim.toml plants none, because the trim DAC's
+reference's gate bar), and bias_core.toml also plants the start-up's kick,
+seed and drain gated by VSS, which core_startup must catch. bias_trim.toml
+plants none, because the trim DAC's
 fault is planted in dapple_bias.toml, where the model must see it.
 The last judges every row of the specification on the macro with all four
 blocks extracted, the power-down and second-range rows, the model rows and
@@ -155,7 +160,8 @@ too long for CI are make targets whose results are kept in doc/: `make
 budget` (the signed error budget), `make drift` (output current from -20 to
 85 C, transistors and model), `make records` (the model's trim linearity and
 mismatch sample), `make crossings` (the ranges' crossings that the corners
-leave out), `make margins` (saturation margins on the schematic), `make
+leave out), `make margins` (saturation margins of the extracted blocks at the five
+corners), `make
 datasheet-runs` (trim code step, ripple sweep and brown-out), `make modes`
 (power-down and range changes while running) and `make antenna` (Magic's
 antenna check on the drawn cells).
