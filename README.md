@@ -152,10 +152,9 @@ make test
 ```
 
 `bash .ci/run` installs what it needs and then runs `make test`. On a clean
-clone of commit 0fcdb51, whose cells and benches are those of the results
-table, it passed in 14 min 18 s on 8 cores, with one other simulation
-running beside it, with 310 tests passed and all four configurations at
-SIGNOFF PASS. The records
+clone of commit db05037, whose cells and benches are those of the results
+table, it passed in 13 min 55 s on 8 cores, with 340 tests passed and all
+four configurations at SIGNOFF PASS, with the same figures. The records
 too long for CI are make targets whose results are kept in doc/: `make
 budget` (the signed error budget), `make drift` (output current from -20 to
 85 C, transistors and model), `make records` (the model's trim linearity and
