@@ -565,7 +565,11 @@ Their lower |Vgs| gives each mirror device about 22 mV more at every corner,
 taken from the cascodes, whose least margin is 0.124 V (the core's cascode
 into Y at ss_cold_rlow). Rb is 94.8 um (four 23.7 um segments) instead of
 100 um, which gives MS 11 mV back. The unit width did not change, and code
-8 still gives 10.007 uA at tt.
+8 still gives 10.007 uA at tt (``make signoff JOBS=8`` on commit 5b1a6ab).
+The shorter cascodes changed the context lines of the trim DAC's fixed-leg
+fault patch, which then no longer applied, and moved two mirror fault
+patches by a line. All three were regenerated against the changed files
+before that run, which caught every fault.
 
 The table gives the least Vds - Vdsat of each block over codes 0, 8 and 15
 and the five corners, with the device that sets it, from ``make margins``
@@ -599,16 +603,19 @@ caught (``signoff run signoff/bias_core.toml -j 3`` on commit cf38635). A
 dead output is now given the whole span of its run after t0, a lower bound
 of its settle time, and the measure fails if that span is under 20 us,
 twice the 10 us limit of every settle row. Under the fault every output
-reads 50 to 232 us at every corner, and core_startup fails.
+reads 50 to 232 us at every corner, and core_startup fails (``make signoff
+JOBS=8`` on commit 5b1a6ab).
 
 46 Supply sweep points left by a transient fallback
 ===================================================
 
 After the cascodes were shortened, supply_change read 0.23 % at ss_cold
-and code 8, against 0.016 % before. Two points of the DC sweep, at 1.56 and
+and code 8, against 0.016 % before (``signoff run signoff/dapple_bias.toml
+--only spec -j 3`` on commit bd16e08). Two points of the DC sweep, at 1.56 and
 1.71 V, had failed their Newton iterations from the point before, and
 ngspice went through gmin and source stepping to a transient operating
-point, which left the outputs 0.1 and 0.2 % off the curve. The same deck
-run without the sign-off's start-up file gave 0.011 %. The sweep now allows 500 iterations a point (itl2), and every
+point, which left the outputs 0.1 and 0.2 % off the curve. The same deck,
+run by hand in its run folder without the sign-off's start-up file, gave
+0.011 %, and so did the deck with the start-up file and itl2 = 500. The sweep now allows 500 iterations a point (itl2), and every
 point converges from the one before: 0.011 % there and 0.019 % at worst
 (ff_hot, code 8, commit 5b1a6ab).
