@@ -343,15 +343,19 @@ their schematics. Every figure comes from the run named in section 9.
 The trim word is static by the specification. When it is changed while the
 macro runs, the charge of the switched cascode gates lands on VPC, a core
 node, and the outputs fall before they move to the new current. The figures
-below are for the two steps in which every bit toggles, with each pin
-driven through 1 kohm with a 1 ns edge and each output held at 0.9 V. The
-dip is measured below the lower of the starting and final currents, and the
-settling time runs from the trim edge until each output stays within 1% of
-its final current. The four outputs move alike. The dip is deepest about
-0.1 us after the edge. From 0 to 15 the outputs then rise to their final
-current without overshoot. From 8 to 7 they swing back to 2.3% above it at
-tt (2.2% at ff_hot) at about 0.45 us, still below the starting current, and
-settle without ringing.
+below are for the two steps in which every bit toggles, with each pin driven
+through 1 kohm with a 1 ns edge and each output held at 0.9 V. The four
+outputs move alike, and their start and final currents agree to the digits
+given. The dip is measured below the lower of the starting and final
+currents, and the settling time runs from the trim edge until each output
+stays within 1% of its final current; both are the worst of the four
+outputs. The dip of the core node X is measured in the same way. For about 2
+ns after the edge the outputs rise by at most 0.51% above the starting
+current (0.21% from 8 to 7), and then fall. The dip is deepest 0.06 to 0.13
+us after the edge. From 0 to 15 the outputs then rise to their final current
+without overshoot. From 8 to 7 they swing back to 2.7% above it at tt (2.6%
+at ff_hot) 0.43 to 0.44 us after the edge, still below the starting current,
+and settle without ringing.
 
 .. list-table::
    :header-rows: 1
@@ -366,117 +370,185 @@ settle without ringing.
      - Dip of X (%)
    * - 0 to 15
      - tt
-     - 7.632
-     - 12.147
-     - 6.79
-     - 2.70
-     - 5.12
+     - 7.606
+     - 12.099
+     - 4.34
+     - 2.84
+     - 4.08
    * - 0 to 15
      - ff_hot
-     - 7.685
-     - 12.270
-     - 4.27
-     - 2.41
-     - 4.82
+     - 7.680
+     - 12.241
+     - 2.59
+     - 2.54
+     - 3.80
    * - 8 to 7
      - tt
-     - 10.042
-     - 9.737
-     - 6.92
-     - 0.75
-     - 4.67
+     - 10.007
+     - 9.698
+     - 5.06
+     - 0.93
+     - 4.14
    * - 8 to 7
      - ff_hot
-     - 10.116
-     - 9.839
-     - 5.47
-     - 0.65
-     - 4.40
+     - 10.101
+     - 9.820
+     - 3.97
+     - 0.75
+     - 3.87
 
-These figures come from ``make datasheet-runs`` (``signoff sim
-benches/datasheet.toml code_step --corner tt,ff_hot -j 2``) of 2026-12-25 on
-commit 201f4f3, with PD and RANGE low and the core and start-up simulated
-from their drawn layout. They are recorded for this datasheet and are not
-rows of the sign-off. The settling from 0 to 15 is 0.2 to 0.3 us shorter than
-in the run recorded on commit 253335e (3.02 us at tt, 2.60 us at ff_hot),
-before the power-down and second-range devices.
+These figures come from ``signoff sim benches/datasheet.toml code_step
+--corner tt,ff_hot -j 2 --out build/code_step`` (a line of ``make
+datasheet-runs``, after ``make layout``) of 2026-12-26 on commit 251a590,
+whose netlists are those of the run named in section 9, with PD and RANGE
+low and all four leaf blocks simulated from their drawn layout. The start
+and final currents, the dips and the settling times are the figures that the
+run printed. The rise after the edge and the times of the dip and of the
+swing back were read from the same run's output tables. They are recorded
+for this datasheet and are not rows of the sign-off.
 
 4.2 Supply sensitivity against frequency
 ----------------------------------------
 
 The specification bounds the supply sensitivity at 1 MHz, and the
 project's row supply_sensitivity_band bounds it over 10 kHz to 100 MHz at
-codes 0, 8 and 15 (section 4). In the run named in section 9 that row's
-worst figure is 5.43 %/V at ff_hot and code 15. The figures below come from
-an earlier run, named at the end of this section. Over 1 kHz to
-300 MHz the sensitivity peaks near the crossover of the core's main loop, between 1.2
-and 3.0 MHz, and stays below 5.3 %/V at every corner. It falls to a notch
-between 40 and 67 MHz and rises again to 2.2 to 4.3 %/V at 300 MHz, the end
-of the sweep. The peak of the worst output at each corner is listed below, with
-the ripple taken at the VDD pin behind the bench's 5 ohm and 2 nH source
-and each output held at 0.9 V.
+codes 0, 8 and 15 (section 4). No row bounds it above 100 MHz. The table
+below gives the sensitivity over 1 kHz to 300 MHz at codes 8 and 15, with
+the ripple taken at the VDD pin behind the bench's 5 ohm and 2 nH source,
+each output held at 0.9 V and the trim pins static. Each figure is the
+worst of the four outputs at that frequency.
+
+The sensitivity has a first peak near the crossover of the core's main
+loop, of 4.75 to 5.43 %/V between 1.13 and 2.67 MHz, and falls to a notch
+of 0.57 to 0.81 %/V between 26.7 and 47.5 MHz. Above the notch it rises
+with frequency to the end of the sweep, and at every corner and both codes
+the sweep peaks at its last point, 300 MHz, at 5.75 to 10.25 %/V. There
+IOUT3 is the worst output at every corner and code, and the worst figure
+is 10.25 %/V at ff_hot_rhigh and code 8. The sweep ends at 300 MHz and
+gives no figure above it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 16 8 11 11 10 11 10 11 12
 
    * - Corner
-     - Code 8 peak (%/V)
+     - Code
+     - At 1 MHz (%/V)
+     - First peak (%/V)
      - at (MHz)
-     - at 1 MHz (%/V)
-     - Code 15 peak (%/V)
+     - Notch (%/V)
      - at (MHz)
-     - at 1 MHz (%/V)
+     - At 100 MHz (%/V)
+     - At 300 MHz (%/V)
    * - tt
-     - 4.38
-     - 2.00
-     - 3.00
-     - 4.66
+     - 8
+     - 3.77
+     - 4.75
      - 1.78
-     - 3.30
-   * - ss_cold
-     - 4.34
-     - 1.89
-     - 3.31
-     - 4.51
+     - 0.68
+     - 37.7
+     - 2.22
+     - 7.84
+   * - tt
+     - 15
+     - 3.98
+     - 5.03
      - 1.68
-     - 3.51
-   * - ff_hot
-     - 4.83
-     - 2.00
-     - 3.08
-     - 5.21
-     - 1.78
-     - 3.45
-   * - ss_cold_rlow
-     - 4.62
-     - 2.99
-     - 2.53
+     - 0.68
+     - 35.6
+     - 2.06
+     - 7.23
+   * - ss_cold
+     - 8
+     - 4.05
      - 4.76
+     - 1.68
+     - 0.81
+     - 37.7
+     - 2.30
+     - 7.89
+   * - ss_cold
+     - 15
+     - 4.26
+     - 5.00
+     - 1.59
+     - 0.80
+     - 35.6
+     - 2.14
+     - 7.35
+   * - ff_hot
+     - 8
+     - 3.85
+     - 5.08
+     - 1.78
+     - 0.57
+     - 40.0
+     - 2.18
+     - 8.04
+   * - ff_hot
+     - 15
+     - 4.08
+     - 5.43
+     - 1.68
+     - 0.59
+     - 37.7
+     - 2.03
+     - 7.32
+   * - ss_cold_rlow
+     - 8
+     - 3.43
+     - 5.00
      - 2.67
-     - 2.56
+     - 0.72
+     - 47.5
+     - 1.55
+     - 6.31
+   * - ss_cold_rlow
+     - 15
+     - 3.50
+     - 5.23
+     - 2.52
+     - 0.70
+     - 47.5
+     - 1.43
+     - 5.75
    * - ff_hot_rhigh
-     - 4.66
-     - 1.26
-     - 4.42
-     - 5.04
-     - 1.19
-     - 4.89
+     - 8
+     - 4.88
+     - 4.96
+     - 1.13
+     - 0.67
+     - 28.3
+     - 3.41
+     - 10.25
+   * - ff_hot_rhigh
+     - 15
+     - 5.27
+     - 5.33
+     - 1.13
+     - 0.70
+     - 26.7
+     - 3.25
+     - 9.44
 
-The highest peak is 5.21 %/V at 1.78 MHz, at ff_hot and code 15. The sweep
-has 40 points a decade, so a peak frequency is good to about 6%. Every peak
-and every 1 MHz figure is higher than in the run recorded on commit 253335e,
-before the power-down and second-range devices, where the highest peak was
-4.88 %/V and ff_hot_rhigh read 3.96 %/V at 1 MHz and code 8. The curves of
-tt and of ff_hot are plotted below.
+The sweep has 40 points a decade, so a peak or notch frequency is good to
+about 6%. The curves of tt and of ff_hot_rhigh, the corner of the worst
+figure, are plotted below, with a dot at the largest point of each.
 
 .. image:: plots/psrr_sweep.png
 
-These figures come from ``make datasheet-runs`` (``signoff sim
-benches/datasheet.toml psrr_sweep -j 2``) of 2026-12-25 on commit 201f4f3 at
-all five corners, with PD and RANGE low and the core and start-up simulated
-from their drawn layout, and the plot from ``doc/plots/make_plots.py
-psrr_sweep``. They are recorded for this datasheet and are not rows of the
+These figures come from ``signoff sim benches/datasheet.toml psrr_sweep -j
+2 --out build/psrr_sweep`` (a line of ``make datasheet-runs``, after ``make
+layout``) of 2026-12-26 on commit 251a590, whose netlists are those of the
+run named in section 9, at all five corners, with PD and RANGE low and all
+four leaf blocks simulated from their drawn layout, and the plot from
+``doc/plots/make_plots.py psrr_sweep --note "commit 251a590"``. The run
+printed, for each output, the figure at 1 MHz, the largest figure over
+10 kHz to 100 MHz (the first peak) and the largest over the whole sweep
+(the figure at 300 MHz). The frequencies of the first peak and the notch,
+the notch and the figures at 100 MHz were read from the same run's output
+tables, at 100 MHz by linear interpolation between sweep points, as the run
+does at 1 MHz. They are recorded for this datasheet and are not rows of the
 sign-off.
 
 4.3 Temperature drift
@@ -1033,10 +1105,11 @@ signoff JOBS=8`` of 2026-12-26 on commit 5b1a6ab, which ran ``signoff run``
 on signoff/bias_core.toml, signoff/bias_trim.toml,
 signoff/bias_distribution.toml and signoff/dapple_bias.toml, and all four
 ended SIGNOFF PASS. The margins of section 8 come from ``make margins
-JOBS=8`` on the same commit. Sections 4.1 to 4.4, 5.1 and 6.2, the noise
-with RANGE high in section 5, and the fixed-leg fault's model_agreement in
+JOBS=8`` on the same commit. Sections 4.1 and 4.2 name their own runs,
+made on the same netlists. Sections 4.3, 4.4, 5.1 and 6.2, the noise with
+RANGE high in section 5, and the fixed-leg fault's model_agreement in
 section 8 name their own runs, made on earlier netlists and not repeated
-for this revision. Those of sections 4.1, 4.2, 5.1 and 6.2 and of the noise
-with RANGE high were made before the trim DAC and the distribution were
-drawn, and those of sections 4.3 and 4.4 and of the fixed-leg fault before
-the cascodes were shortened.
+for this revision. Those of sections 5.1 and 6.2 and of the noise with
+RANGE high were made before the trim DAC and the distribution were drawn,
+and those of sections 4.3 and 4.4 and of the fixed-leg fault before the
+cascodes were shortened.

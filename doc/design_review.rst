@@ -591,8 +591,9 @@ records`` on the same commit (the dapple-bias model records, section 2).
 The landed macro with all four leaf blocks drawn was run again, and its
 GDS, extraction and documents read, by three reviewers who had no part in
 it. None found a serious fault in the circuit. The table gives the eleven
-findings. Those that belong to later work are marked open, with the part
-that will answer them.
+findings, and a twelfth (49) from the datasheet's own runs repeated later.
+Those that belong to later work are marked open, with the part that will
+answer them.
 
 .. list-table::
    :header-rows: 1
@@ -698,6 +699,12 @@ that will answer them.
        to the top cell and is open.
      - Run of section 12: DRC and LVS clean on every drawn cell, and every
        fault caught.
+   * - 49
+     - Datasheet sections 4.1 and 4.2 quoted runs made before the trim DAC
+       and the distribution were drawn.
+     - minor
+     - Both runs repeated on the committed netlists.
+     - Datasheet, sections 4.1 and 4.2: up to 10.25 %/V at 300 MHz.
 
 11 Review of the repair plan
 ============================
