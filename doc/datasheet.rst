@@ -349,9 +349,9 @@ outputs move alike, and their start and final currents agree to the digits
 given. The dip is measured below the lower of the starting and final
 currents, and the settling time runs from the trim edge until each output
 stays within 1% of its final current; both are the worst of the four
-outputs. The dip of the core node X is measured in the same way. For about 2
-ns after the edge the outputs rise by at most 0.51% above the starting
-current (0.21% from 8 to 7), and then fall. The dip is deepest 0.06 to 0.13
+outputs. The dip of the core node X is measured in the same way. From 8 to
+7 the outputs first rise, for about 2 ns after the edge, by at most 0.21%
+above the starting current, and then fall. The dip is deepest 0.06 to 0.13
 us after the edge. From 0 to 15 the outputs then rise to their final current
 without overshoot. From 8 to 7 they swing back to 2.7% above it at tt (2.6%
 at ff_hot) 0.43 to 0.44 us after the edge, still below the starting current,
@@ -403,9 +403,10 @@ datasheet-runs``, after ``make layout``) of 2026-12-26 on commit 251a590,
 whose netlists are those of the run named in section 9, with PD and RANGE
 low and all four leaf blocks simulated from their drawn layout. The start
 and final currents, the dips and the settling times are the figures that the
-run printed. The rise after the edge and the times of the dip and of the
-swing back were read from the same run's output tables. They are recorded
-for this datasheet and are not rows of the sign-off.
+run printed, and so is the rise after the edge. Its duration and the times
+of the dip and of the swing back were read from the same run's output
+tables. They are recorded for this datasheet and are not rows of the
+sign-off.
 
 4.2 Supply sensitivity against frequency
 ----------------------------------------
@@ -429,106 +430,73 @@ gives no figure above it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 8 11 11 10 11 10 11 12
+   :widths: 20 10 17 17 16 20
 
    * - Corner
      - Code
      - At 1 MHz (%/V)
      - First peak (%/V)
      - at (MHz)
-     - Notch (%/V)
-     - at (MHz)
-     - At 100 MHz (%/V)
      - At 300 MHz (%/V)
    * - tt
      - 8
      - 3.77
      - 4.75
      - 1.78
-     - 0.68
-     - 37.7
-     - 2.22
      - 7.84
    * - tt
      - 15
      - 3.98
      - 5.03
      - 1.68
-     - 0.68
-     - 35.6
-     - 2.06
      - 7.23
    * - ss_cold
      - 8
      - 4.05
      - 4.76
      - 1.68
-     - 0.81
-     - 37.7
-     - 2.30
      - 7.89
    * - ss_cold
      - 15
      - 4.26
      - 5.00
      - 1.59
-     - 0.80
-     - 35.6
-     - 2.14
      - 7.35
    * - ff_hot
      - 8
      - 3.85
      - 5.08
      - 1.78
-     - 0.57
-     - 40.0
-     - 2.18
      - 8.04
    * - ff_hot
      - 15
      - 4.08
      - 5.43
      - 1.68
-     - 0.59
-     - 37.7
-     - 2.03
      - 7.32
    * - ss_cold_rlow
      - 8
      - 3.43
      - 5.00
      - 2.67
-     - 0.72
-     - 47.5
-     - 1.55
      - 6.31
    * - ss_cold_rlow
      - 15
      - 3.50
      - 5.23
      - 2.52
-     - 0.70
-     - 47.5
-     - 1.43
      - 5.75
    * - ff_hot_rhigh
      - 8
      - 4.88
      - 4.96
      - 1.13
-     - 0.67
-     - 28.3
-     - 3.41
      - 10.25
    * - ff_hot_rhigh
      - 15
      - 5.27
      - 5.33
      - 1.13
-     - 0.70
-     - 26.7
-     - 3.25
      - 9.44
 
 The sweep has 40 points a decade, so a peak or notch frequency is good to
@@ -537,19 +505,17 @@ figure, are plotted below, with a dot at the largest point of each.
 
 .. image:: plots/psrr_sweep.png
 
-These figures come from ``signoff sim benches/datasheet.toml psrr_sweep -j
-2 --out build/psrr_sweep`` (a line of ``make datasheet-runs``, after ``make
+These figures come from ``signoff sim benches/datasheet.toml psrr_sweep -j 2
+--out build/psrr_sweep`` (a line of ``make datasheet-runs``, after ``make
 layout``) of 2026-12-26 on commit 251a590, whose netlists are those of the
 run named in section 9, at all five corners, with PD and RANGE low and all
 four leaf blocks simulated from their drawn layout, and the plot from
-``doc/plots/make_plots.py psrr_sweep --note "commit 251a590"``. The run
-printed, for each output, the figure at 1 MHz, the largest figure over
-10 kHz to 100 MHz (the first peak) and the largest over the whole sweep
-(the figure at 300 MHz). The frequencies of the first peak and the notch,
-the notch and the figures at 100 MHz were read from the same run's output
-tables, at 100 MHz by linear interpolation between sweep points, as the run
-does at 1 MHz. They are recorded for this datasheet and are not rows of the
-sign-off.
+``doc/plots/make_plots.py psrr_sweep --note "commit 251a590"``. The
+sensitivities in the table are those that the run printed: at 1 MHz, the
+largest over 10 kHz to 100 MHz (the first peak) and the largest over the
+whole sweep (at 300 MHz). The frequency of the first peak and the notch were
+read from the same run's output tables. They are recorded for this datasheet
+and are not rows of the sign-off.
 
 4.3 Temperature drift
 ---------------------

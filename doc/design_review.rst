@@ -704,7 +704,8 @@ answer them.
        and the distribution were drawn.
      - minor
      - Both runs repeated on the committed netlists.
-     - Datasheet, sections 4.1 and 4.2: up to 10.25 %/V at 300 MHz.
+     - code_step and psrr_sweep of ``make datasheet-runs`` on commit
+       251a590: up to 10.25 %/V at 300 MHz.
 
 11 Review of the repair plan
 ============================
